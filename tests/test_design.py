@@ -52,5 +52,5 @@ def test_netlist_follows_sizing():
     sizing["opamp"]["rz"] = dataclasses.replace(sizing["opamp"]["rz"], l=5.5)
     text = netlist.render_opamp(sizing, "test")
     assert "Xrz y yz vss sky130_fd_pr__res_xhigh_po_0p35 l=5.5 m=1" in text
-    assert re.search(r"^Xm1 d1 g1 tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 m=4$", text, re.M)
+    assert re.search(r"^Xm1 d1 g1 tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 m=4 ad=0.58 as=0.58 pd=4.29 ps=4.29$", text, re.M)
     assert text.count("\nX") == 20

@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 
 from gmci.design import build_dir, load_sizing, sizing_path
+from gmci.layout.primitives import STRIP
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -19,7 +20,7 @@ def environment():
 
 def render_opamp(sizing, header):
     template = environment().get_template("gmci_opamp.spice.j2")
-    return template.render(op=sizing["opamp"], header=header)
+    return template.render(op=sizing["opamp"], header=header, strip=STRIP)
 
 
 def render_bench(name, sizing, header):

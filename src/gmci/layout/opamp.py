@@ -167,6 +167,15 @@ def column(cell, x, y0, y1):
     return rect(cell, "met1", x - p.STRIPE / 2, min(y0, y1) - 0.16, x + p.STRIPE / 2, max(y0, y1) + 0.16)
 
 
+def drop(cell, pad, side, y):
+    """A met2 wire from a via1 at one end of a met1 gate pad down to height y; returns its x."""
+    x = snap(pad[0] + 0.2 if side == "left" else pad[2] - 0.2)
+    centre = snap((pad[1] + pad[3]) / 2)
+    via(cell, x, centre, "met1", "met2")
+    rect(cell, "met2", x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, centre)
+    return x
+
+
 def strips_of(placed, net):
     return [i for i, n in enumerate(placed.nets) if n == net]
 
@@ -277,7 +286,7 @@ def draw(sizing):
     m1, m2 = halved(devices["m1"]), halved(devices["m2"])
     pair = [chain([(m1, "tail", "d1", "g1"), (m2, "tail", "d2", "g2")]),
             chain([(m2, "tail", "d2", "g2"), (m1, "tail", "d1", "g1")])]
-    load = chain([(devices["m3"], "vdd", "x", "x"), (devices["m4"], "vdd", "y", "x")])
+    load = chain([(devices["m3"], "vdd", "d1", "x"), (devices["m4"], "vdd", "d2", "x")])
     second = chain([(devices["m6"], "vdd", "out", "y")])
     inv_n, inv_p = devices["inv_n"], devices["inv_p"]
     switch_in, switch_out = devices["chopper_in"], devices["chopper_out"]
@@ -353,7 +362,7 @@ def draw(sizing):
     pad_p = p.gate_bar(cell, p_inv, [0], "bottom", span=(centre_p - 0.25, centre_p + 0.25))[0]
 
     # rings and wells
-    crossings = [n_inv.strips[1], centre_p, loads[0].mos.strips[0], loads[0].mos.strips[-1]]
+    crossings = [n_inv.strips[1], centre_p]
     gaps = [(x - p.STRIPE / 2 - 0.14, x + p.STRIPE / 2 + 0.14) for x in crossings]
     nring = (snap(width_cell - x_nring), y_nring, x_nring, y_ntop)
     rect(cell, "nwell", *p.grow(nring, p.NWELL_PDIFF))
@@ -412,8 +421,11 @@ def draw(sizing):
             stretch(cell, placed, i, y_d1 - 0.16, y_d1 + 0.16)
         for i in strips_of(placed, "d2"):
             stretch(cell, placed, i, y_d2 - 0.16, y_d2 + 0.16)
-    track(cell, y_d1, [x_d1, b.strips[1]] + [one.mos.strips[i] for one in row2 for i in strips_of(one, "d1")])
-    track(cell, y_d2, [x_d2, b.strips[3]] + [one.mos.strips[i] for one in row2 for i in strips_of(one, "d2")])
+    drains = [strip for i, strip in enumerate(loads[0].mos.strips) if i in (0, len(loads[0].nets) - 1)]
+    track(cell, y_d1, [x_d1, b.strips[1]] + [one.mos.strips[i] for one in row2 for i in strips_of(one, "d1")],
+          reach=drains)
+    track(cell, y_d2, [x_d2, b.strips[3]] + [one.mos.strips[i] for one in row2 for i in strips_of(one, "d2")],
+          reach=drains)
 
     # clock trunks and inverter
     x_phichb = snap((low_a[0] + low_a[2]) / 2)
@@ -432,19 +444,23 @@ def draw(sizing):
     first = loads[0]
     for one in loads:
         strap(cell, one, rail="vdd", rail_y=y_nring + RING / 2)
-    x_load = first.mos.strips[0]
-    x_load_right = first.mos.strips[-1]
-    stretch(cell, first, 0, y_x - 0.16, first.mos.y)
-    stretch(cell, first, len(first.nets) - 1, y_y - 0.16, first.mos.y)
-    for one in loads[1:]:
-        for net, _, pad in one.bars:
-            if net == "y":
-                stretch(cell, first, len(first.nets) - 1, first.mos.top, pad[3])
-                rect(cell, "met1", x_load_right - p.STRIPE / 2, pad[1], pad[0] + 0.1, pad[3])
     for i in (0, 4):
         stretch(cell, switch_b, i, b.top, y_x + 0.16)
     stretch(cell, switch_b, 2, b.top, y_y + 0.16)
-    track(cell, y_x, [x_load, b.strips[0], b.strips[4]])
+
+    # mirror gate and second-stage gate drop from their bars in met2
+    x_gate = drop(cell, first.bars[0][2], "left", y_x)
+    y_gate = drop(cell, [bar for one in loads[1:] for net, _, bar in one.bars if net == "y"][0],
+                  "left", y_y)
+    track(cell, y_x, [b.strips[0], b.strips[4]], reach=[x_gate])
+
+    # load drains down to the pair's drain tracks in met3, one each side of the mirror
+    y_via = snap(first.mos.y + 0.5 * first.mos.w)
+    for i, y in ((0, y_d1), (len(first.nets) - 1, y_d2)):
+        x = first.mos.strips[i]
+        via(cell, x, y_via, "met1", "met3")
+        via(cell, x, y, "met2", "met3")
+        rect(cell, "met3", x - 0.15, y - 0.25, x + 0.15, y_via + 0.25)
     y_out = snap(y_load + load_w - 0.5 * min(i.w for i in second))
     reach_track(cell, loads[1:], "out", y_out, extra=[x_out])
 
@@ -467,7 +483,7 @@ def draw(sizing):
     track(cell, y_yz, [x_rc], reach=[low[0]])
     column(cell, x_rc, res.ends[0][1] + 0.2, y_yz)
     column(cell, x_ry, res.ends[1][1] + 0.2, y_y)
-    track(cell, y_y, [x_load_right, b.strips[2], x_ry])
+    track(cell, y_y, [b.strips[2], x_ry], reach=[y_gate])
 
     # ports
     p.label(cell, "met2", "inn", x_d2 + 0.6, y_inn)

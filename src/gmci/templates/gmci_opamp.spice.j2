@@ -1,7 +1,13 @@
+{#- =============================================================================
+    gmci_opamp.spice.j2  chopper-stabilised two-stage Miller op-amp
+    ============================================================================= -#}
 * {{ header }}
 * gmci_opamp  chopper-stabilised two-stage Miller op-amp
+{#- Each finger takes half of the strips beside it, as Magic extracts a shared strip. #}
 {%- macro dev(name, d, g, s, b, sz) %}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ sz.model }} w={{ sz.w }} l={{ sz.l }} m={{ sz.m }}
+{%- set area = "%.4g" | format(sz.w * strip / 2) %}
+{%- set perimeter = "%.4g" | format(sz.w + strip) %}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ sz.model }} w={{ sz.w }} l={{ sz.l }} m={{ sz.m }} ad={{ area }} as={{ area }} pd={{ perimeter }} ps={{ perimeter }}
 {%- endmacro %}
 
 .subckt gmci_opamp inp inn out ibias phich vdd vss
@@ -24,15 +30,15 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ sz.model }} w={{ sz
 {{- dev("m1", "d1", "g1", "tail", "vss", op.m1) }}
 {{- dev("m2", "d2", "g2", "tail", "vss", op.m2) }}
 
-* output chopper
+* mirror load on the pair's drains
+{{- dev("m3", "d1", "x", "vdd", "vdd", op.m3) }}
+{{- dev("m4", "d2", "x", "vdd", "vdd", op.m4) }}
+
+* output chopper: the diode side sets x, the other side drives y
 {{- dev("co1", "d1", "phichb", "x", "vss", op.chopper_out) }}
 {{- dev("co2", "d2", "phichb", "y", "vss", op.chopper_out) }}
 {{- dev("co3", "d1", "phich", "y", "vss", op.chopper_out) }}
 {{- dev("co4", "d2", "phich", "x", "vss", op.chopper_out) }}
-
-* mirror load
-{{- dev("m3", "x", "x", "vdd", "vdd", op.m3) }}
-{{- dev("m4", "y", "x", "vdd", "vdd", op.m4) }}
 
 * second stage
 {{- dev("m6", "out", "y", "vdd", "vdd", op.m6) }}
