@@ -342,7 +342,8 @@ def draw(sizing):
     # choppers
     x_switch = snap(x_d2 + 1.75)
     switches = []
-    for device, y, nets in ((switch_in, y_switch_in, ["inn", "g1", "inp", "g2", "inn"]),
+    # inn takes the shared middle strip, which halves its junction leakage at 125 C
+    for device, y, nets in ((switch_in, y_switch_in, ["inp", "g2", "inn", "g1", "inp"]),
                             (switch_out, y_switch_out, ["x", "d1", "y", "d2", "x"])):
         island = chopper(device, nets)
         mos = p.mos(cell, x_switch, y, "n", device.w, device.l, 4)
@@ -407,13 +408,13 @@ def draw(sizing):
     a = switch_a.mos
     b = switch_b.mos
     for i in (1, 3):
-        stretch(cell, switch_a, i, (y_g1 if i == 1 else y_g2) - 0.16, a.y)
-    track(cell, y_g1, g_xs["g1"] + [a.strips[1]])
-    track(cell, y_g2, g_xs["g2"] + [a.strips[3]])
-    for i, y in ((0, y_inn), (4, y_inn), (2, y_inp)):
+        stretch(cell, switch_a, i, (y_g2 if i == 1 else y_g1) - 0.16, a.y)
+    track(cell, y_g1, g_xs["g1"] + [a.strips[3]])
+    track(cell, y_g2, g_xs["g2"] + [a.strips[1]])
+    for i, y in ((0, y_inp), (4, y_inp), (2, y_inn)):
         stretch(cell, switch_a, i, a.top, y + 0.16)
-    track(cell, y_inn, [a.strips[0], a.strips[4]], reach=[x_d2 + 0.6])
-    track(cell, y_inp, [a.strips[2]], reach=[x_d2 + 0.6])
+    track(cell, y_inn, [a.strips[2]], reach=[x_d2 + 0.6])
+    track(cell, y_inp, [a.strips[0], a.strips[4]], reach=[x_d2 + 0.6])
     stretch(cell, switch_b, 1, y_d1 - 0.16, b.y)
     stretch(cell, switch_b, 3, y_d2 - 0.16, b.y)
     for placed in row2:
