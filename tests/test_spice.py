@@ -37,3 +37,39 @@ def test_known_divider():
     deck = ("divider\nV1 a 0 1\nR1 a b 3k\nR2 b 0 1k\n.control\nop\n"
             "let half = v(b)\necho \"tap_v = $&half\"\n.endc\n.end\n")
     assert spice.values(spice.run(deck), "tap_v") == [pytest.approx(0.25)]
+
+
+# ----------------------------------------------------------------------------
+# PDK_ROOT
+# ----------------------------------------------------------------------------
+
+LIBRARY = ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.compose("title\n.end\n")
+
+
+def test_empty_pdk_root_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.compose("title\n.end\n")
+
+
+@pytest.mark.parametrize("depth", [0, 1, 3])
+def test_pdk_root_without_library_fails(monkeypatch, tmp_path, depth):
+    tmp_path.joinpath(*LIBRARY[:depth]).mkdir(parents=True, exist_ok=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.compose("title\n.end\n")
+
+
+def test_library_taken_from_pdk_root(monkeypatch, tmp_path):
+    library = tmp_path.joinpath(*LIBRARY)
+    library.parent.mkdir(parents=True)
+    library.write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = spice.compose("title\n.end\n", corner="ss")
+    assert deck.splitlines()[:2] == ["title", f".lib {library} ss"]

@@ -20,10 +20,12 @@ class SpiceError(RuntimeError):
 
 
 def pdk_lib():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds sky130A")
     lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
-        raise SpiceError(f"{lib}: model library not found")
+        raise SpiceError(f"PDK_ROOT={root} holds no sky130A model library ({lib})")
     return lib
 
 
