@@ -1,3 +1,6 @@
+{# =============================================================================
+    loopgain.sp.j2  op-amp loop gain bench by a Tian probe
+    ============================================================================= -#}
 loopgain  op-amp loop gain at unity feedback by a Tian probe
 * {{ header }}
 
