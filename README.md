@@ -4,7 +4,29 @@ A gated multi-cycle integrator (GMCI) pixel for modulated infrared imaging on SK
 
 ## 1 Status
 
-The op-amp cell `gmci_opamp` is built through layout and sign-off. The PTAT bias, the pixel, its benches and the sizing tool's tables, theory and proof are not built yet. Every item that is not met stands in `signoff/pending`, which CI prints.
+The chopper-stabilised op-amp `gmci_opamp` is the first cell of the pixel, and it is the only part that can be built and signed off today. Its sizes in design/reference/sizing.toml are written from the hand calculation of doc/opamp.rst, because the sizing tool does not exist yet.
+
+A user can do the following today.
+
+| part | what can be done |
+|---|---|
+| `gmci_opamp` | build its netlist and layout from the reference sizing, and sign it off through DRC, LVS and extraction |
+| bench loopgain | DC gain and phase margin of the op-amp at unity feedback with 0.5 pF, chopper static |
+| bench offset | offset of the op-amp in both chopper states, with the residual offset rows opamp_offset_residual and opamp_offset_residual_mc |
+| bench toggle | charge and settling of the op-amp when the chopper toggles |
+| `make pvt` | the op-amp over the full PVT set, outside CI |
+
+The parts below are not built yet. Each stands in signoff/pending, which CI prints.
+
+| part | rows in signoff/pending |
+|---|---|
+| sizing tool (gm/ID tables, theory, cases and sizing) | `sizing:*` |
+| PTAT bias | `gmci_pixel:spec:startup` |
+| pixel, its layout and its benches | the other `gmci_pixel:spec:*` rows, `layout:*`, `pvt:*`, `stretch:*` |
+| views (symbol, LEF, Verilog-A) and the datasheet | `views:*` |
+| planted faults of the pixel, and a tail fault of the op-amp that no reduction of the tail catches yet | `faults:*`, `gmci_pixel:faults:*` |
+| full PVT set of the pixel | `gmci_pixel_pvt:spec:*` |
+| next step (4x4 tile with column readout, pixel-level sigma-delta converter) | `next:*` |
 
 ## 2 Commands
 
@@ -13,25 +35,53 @@ Two commands are used on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python environment (.venv) and builds the reference case: netlists, benches and layout under build/reference |
-| `make test` | what CI runs: pytest, then `signoff run signoff/gmci_pixel.toml -j 2` |
+| `make test` | what CI runs, which is pytest and then `signoff run signoff/gmci_pixel.toml -j 2` |
 
-Other targets are `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, and `make pvt` for the full PVT set outside CI.
+Other targets are `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, and `make pvt` for the full PVT set outside CI. `make pvt` writes its worst-case table to doc/pvt/table.md.
 
 ## 3 Tools the project needs
 
-The following tools must be on the machine. `.ci/run` checks them and fails with the name of a missing one.
+The following tools are used. `.ci/run` installs make and patch when they are missing (section 4), and every other tool must already be on the machine.
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners and mismatch |
+| `signoff` | the project's sign-off of DRC, LVS, extraction and the specification rows over corners and mismatch |
 | ngspice 45 | simulation, one thread per run |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
 | SKY130 (sky130A) under `$PDK_ROOT` | models and rule decks |
 | Python 3.11 | the `gmci` package (numpy, scipy, jinja2, gdstk, pytest from PyPI) |
+| make | the commands of section 2 |
+| patch | the sign-off's planted faults, which are patches applied with `patch -p1` |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and nothing on that list is signed off.
+PDK_ROOT must be set in the environment to the folder that holds sky130A. Neither `gmci` nor `.ci/run` assumes a default, and both stop with a message naming PDK_ROOT when it is unset or holds no sky130A.
 
-## 4 Layout of the repository
+## 4 Continuous integration
+
+CI runs `.ci/run` on a fresh clone. It first checks the tools that it cannot install and PDK_ROOT, and stops before anything is built, naming every one that is missing. It then installs make and patch if they are missing, prints signoff/pending and calls `make test`, whose first step creates the Python environment. CI installs the following, and nothing else.
+
+| installed | from | when |
+|---|---|---|
+| make, patch | Debian's packages, with apt-get | only when missing |
+| Python virtual environment .venv with the `gmci` package and its dependencies | PyPI, with pip | by `make`, when .venv is absent or pyproject.toml has changed |
+
+An empty or unwritable HOME is replaced by a temporary folder, so pip and Magic still have somewhere to write.
+
+## 5 Sign-off verdicts
+
+The last line of `signoff run` is its verdict, and its exit status decides whether CI passes.
+
+| last line | exit | meaning | CI |
+|---|---|---|---|
+| SIGNOFF PASS | 0 | every check passed or had nothing to judge, and the run is signed off | passes |
+| SIGNOFF OPEN | 0 | everything that failed is on signoff/pending, and the run is not signed off | passes, because each open item is listed |
+| SIGNOFF FAIL | 1 | an item failed that is not on signoff/pending | fails |
+| SIGNOFF ERROR | 2 | a configuration could not be read | fails |
+
+Only SIGNOFF PASS is signed off. A row leaves signoff/pending once it is met, so a row that was met and then fails is not on the list. Such a run ends in SIGNOFF FAIL with exit 1, and CI fails.
+
+## 6 Layout of the repository
+
+The repository is laid out by part.
 
 | folder | contents |
 |---|---|
@@ -40,5 +90,5 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | design/reference | the sizing of the reference pixel |
 | benches | ngspice decks for sign-off, rendered for the reference case |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
-| doc | design notes, design review, CI budget |
-| tests | pytest, with tests/cases (written here), tests/fixtures (taken from elsewhere) and tests/faults (planted faults) |
+| doc | design notes, design review, PVT table, CI budget |
+| tests | pytest, with tests/cases (written here) and tests/faults (planted faults) |
