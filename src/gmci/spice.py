@@ -55,7 +55,7 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, timeout=600, keep=None):
+def run(deck, keep=None):
     """Run one deck in batch mode on one thread; return its figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -64,11 +64,8 @@ def run(deck, timeout=600, keep=None):
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish in {timeout} s") from None
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
