@@ -111,12 +111,7 @@ def state_params(low, high, rin=OPEN):
 
 
 def run_model(deck, cell, params=None, keep=None):
-    # The two-pole cells hold no PDK device, and the model library is dropped
-    # because reading it costs about 10 s a run.
-    lines = spice.compose(deck, include=[cell], params=params).splitlines()
-    kept = [line for line in lines if not line.startswith(".lib ")]
-    assert len(kept) == len(lines) - 1
-    return spice.run("\n".join(kept) + "\n", keep=keep)
+    return spice.run(spice.compose(deck, include=[cell], params=params), keep=keep)
 
 
 def bench_figures(figures):

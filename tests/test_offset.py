@@ -148,11 +148,11 @@ def test_pin_currents_read_leaks(cases):
     a, b, _, _ = states(cases["pair"])
     for pin, levels in (("inn", (VREF + a, VREF + b)), ("inp", (VREF, VREF))):
         for state, volts in zip("ab", levels):
-            name = f"{pin}_out_{state}_pa"
+            name = f"{pin}_leak_{state}_pa"
             leak = one(cases["pair"], name) - one(cases["clean"], name)
 
-            # the resistor draws current into the cell, which the bench counts negative
-            assert leak * 1e-12 == pytest.approx(-volts / LEAKS[pin], rel=0.01)
+            # the resistor draws current into the cell, which the bench counts positive
+            assert leak * 1e-12 == pytest.approx(volts / LEAKS[pin], rel=0.01)
 
 
 def test_mirror_offset_reverses(cases):

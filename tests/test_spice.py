@@ -69,7 +69,44 @@ def test_pdk_root_without_library_fails(monkeypatch, tmp_path, depth):
 def test_library_taken_from_pdk_root(monkeypatch, tmp_path):
     library = tmp_path.joinpath(*LIBRARY)
     library.parent.mkdir(parents=True)
-    library.write_text("* models\n")
+    library.write_text("* models\n.lib tt\n.include a_tt.spice\n.endl tt\n"
+                       ".lib ss\n.param corner_factor=1\n.include \"a_ss.spice\"\n.endl ss\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     deck = spice.compose("title\n.end\n", corner="ss")
-    assert deck.splitlines()[:2] == ["title", f".lib {library} ss"]
+    assert deck.splitlines()[:3] == ["title", ".param corner_factor=1",
+                                     f".include {library.parent / 'a_ss.spice'}"]
+
+
+@pytest.mark.parametrize("text", ["* models\n.lib tt\n.include a.spice\n.endl tt\n",
+                                  "* models\n.lib nokit\n.param x=1\n.endl nokit\n", ""])
+def test_missing_or_empty_section_fails(monkeypatch, tmp_path, text):
+    library = tmp_path.joinpath(*LIBRARY)
+    library.parent.mkdir(parents=True)
+    library.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="no section 'nokit'"):
+        spice.compose("title\n.end\n", corner="nokit")
+
+
+DRAIN_CURRENT = """drain current of one nfet
+Vg g 0 0.7
+Vd d 0 0.9
+Xm d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.control
+op
+let drain = -1e6*i(vd)
+echo "drain_ua = $&drain"
+.endc
+.end
+"""
+
+
+def test_expanded_section_equals_lib_statement():
+    expanded = spice.values(spice.run(spice.compose(DRAIN_CURRENT, corner="ff", temp=125)), "drain_ua")
+    lines = spice.compose(DRAIN_CURRENT, corner="ff", temp=125).splitlines()
+    kept = [line for line in lines if not line.startswith((".include", ".param MC", ".param corner",
+                                                           ".param process", ".param mismatch"))]
+    kept.insert(1, f".lib {spice.pdk_lib()} ff")
+    direct = spice.values(spice.run("\n".join(kept) + "\n"), "drain_ua")
+    assert expanded[0] > 1
+    assert expanded == direct

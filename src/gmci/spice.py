@@ -29,12 +29,40 @@ def pdk_lib():
     return lib
 
 
+def library_section(corner):
+    """The lines of one section of the combined library, with absolute includes.
+
+    ngspice takes about 8 s to read the combined library through .lib, and
+    under 0.5 s for the same files included directly.
+    """
+    lib = pdk_lib()
+    section, lines = None, []
+    for line in lib.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".lib"] and len(words) == 2:
+            section = words[1]
+            continue
+        if words[:1] == [".endl"]:
+            if section == corner:
+                break
+            section = None
+            continue
+        if section != corner or not words or line.startswith("*"):
+            continue
+        if words[0] == ".include":
+            line = f".include {(lib.parent / words[1].strip(chr(34))).resolve()}"
+        lines.append(line)
+    if not any(line.startswith(".include") for line in lines):
+        raise SpiceError(f"{lib}: no section '{corner}'")
+    return lines
+
+
 def compose(deck, corner="tt", vdd=1.8, temp=27.0, include=(), params=None):
     """Put the models, supply, temperature and cells in front of a deck's body."""
     lines = deck.splitlines()
     if not lines or lines[0].startswith("."):
         raise SpiceError("deck has no title line")
-    header = [lines[0], f".lib {pdk_lib()} {corner}", f".param vdd={vdd}",
+    header = [lines[0], *library_section(corner), f".param vdd={vdd}",
               f".temp {temp}", ".option klu"]
     header += [f".param {name}={value}" for name, value in (params or {}).items()]
     header += [f".include {Path(path).resolve()}" for path in include]
