@@ -44,7 +44,7 @@ def write_benches(case, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in ("loopgain", "offset"):
+    for name in ("loopgain", "offset", "toggle"):
         target = folder / f"{name}.sp"
         target.write_text(render_bench(name, sizing, header))
         written.append(target)
