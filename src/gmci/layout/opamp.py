@@ -301,7 +301,7 @@ def draw(sizing):
     y_g2 = snap(y_g1 + CHANNEL)
     y_row2 = snap(y_row1 + pair_w + 2.2)
     y_top = snap(y_row2 + pair_w)
-    y_switch_in = snap(y_g1 + 1.2)
+    y_switch_in = snap(y_g1 + 1.7)
     y_inn = snap(y_switch_in + switch_in.w + 0.9)
     y_inp = snap(y_inn + CHANNEL)
     y_d1 = snap(max(y_inp + CHANNEL, y_row2 + 0.55 * pair_w))
@@ -349,7 +349,8 @@ def draw(sizing):
         mos = p.mos(cell, x_switch, y, "n", device.w, device.l, 4)
         left = (snap(x_switch - 0.75), snap(x_switch - 0.25))
         right = (snap(mos.right + 0.25), snap(mos.right + 0.75))
-        low = p.gate_bar(cell, mos, [0, 2], "bottom", span=left, contacts=[left])[0]
+        # The bar runs on under the third strip, so both gate or drain straps cross phichb once.
+        low = p.gate_bar(cell, mos, [0, 2], "bottom", span=(left[0], mos.gates[3][1]), contacts=[left])[0]
         high = p.gate_bar(cell, mos, [1, 3], "top", span=right, contacts=[right])[0]
         switches.append((Placed(mos, nets, [f.gate for f in island.fingers], []), low, high))
     (switch_a, low_a, high_a), (switch_b, _, _) = switches
