@@ -12,15 +12,18 @@ chopper-stabilised two-stage op-amp (gmci_opamp) and a PTAT bias, and it is
 sized for each detector case by the gmci tool.
 
 Of the three cells, gmci_opamp is built with its layout. It is a two-stage
-Miller op-amp with chopper switches on the input pair and on the first-stage
-output, a MiM Miller capacitor and an xhigh_po nulling resistor. The loopgain
-bench (benches/loopgain.sp) measures its loop gain with a Tian probe at unity
-feedback and 0.5 pF of load, with the chopper held static in each of its two
-states. ``signoff run signoff/gmci_pixel.toml`` runs the bench on the extracted
-cell at the five CI corners (tt, ss_cold, ss_hot, ff_hot and ff_cold), and
-doc/ci_budget.md records the measured wall times of ``signoff run -j 2`` and of
-.ci/run. The op-amp figures at each corner are given in doc/opamp.rst,
-section 4, and the times in doc/ci_budget.md, so neither is repeated here.
+Miller op-amp whose whole first stage lies inside a chopper: switches swap
+the pair's gates, and further switches select which of the pair's drains sets
+the mirror's gate and which drives the second stage. A MiM Miller capacitor
+and an xhigh_po nulling resistor compensate it. Three benches hold it. The
+loopgain bench measures the loop gain with a Tian probe at unity feedback and
+0.5 pF, the offset bench the offset in both chopper states on one instance,
+and the toggle bench the charge and settling of a chopper toggle in an
+integrator. ``signoff run signoff/gmci_pixel.toml`` runs them on the
+extracted cell at the five CI corners (tt, ss_cold, ss_hot, ff_hot and
+ff_cold) and the offset bench over 20 mismatch samples. The op-amp figures
+are given in doc/opamp.rst and the times in doc/ci_budget.md, so neither is
+repeated here.
 
 2 Findings of the plan review
 =============================
@@ -59,7 +62,9 @@ The fifteen findings and their status are listed in the table below.
      - rejection_mc (20 samples in CI, 60 in the PVT set). The psi bench with
        the op-amp offset forced to +3 mV and to -3 mV, both sweeps staying
        linear. A Monte Carlo with a new seed at each design review.
-     - open (sizing tool, part 3). The chopper is built into gmci_opamp.
+     - open (sizing tool, part 3). The chopper is built into gmci_opamp, and
+       the part of its offset that does not reverse is held by the rows of
+       findings 16 and 17.
    * - 2
      - One-sided well
      - serious
@@ -291,3 +296,125 @@ carries it are listed in the table below.
        ramp slope check.
      - not built yet
      - views:verilog_a
+
+4 Findings of the chopper review
+================================
+
+A probe of the first gmci_opamp (extracted cell, 20 fixed-seed mismatch
+samples at tt) showed that its chopper left the mirror's mismatch outside:
+the output chopper switched the pair's drains onto a fixed mirror, and the
+part of the offset that does not reverse had 2.56 mV of sigma. The chopper
+was redesigned so the mirror's roles swap with phich, and the change was
+reviewed on a schematic copy of the op-amp. The four findings and the runs
+that cover them are listed in the table below. The figures are given in
+doc/opamp.rst, sections 3 to 5.
+
+.. list-table:: Findings of the chopper review
+   :header-rows: 1
+   :widths: 4 12 9 27 25 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 16
+     - The systematic offset does not reverse
+     - serious
+     - In both states the output-side drain sits at the second stage's gate
+       level and the diode side at the mirror's gate level, so (G - Y) / A1
+       keeps its sign and is pumped every cycle, always downward.
+     - The term is budgeted (0.09 V of the 0.50 V below reset), and two rows
+       of the project's own hold it: the nominal residual within 0.1 mV at
+       every corner, and its mean plus or minus three sigma within 0.25 mV
+       over 20 samples.
+     - benches/offset.sp, rows opamp_offset_residual and
+       opamp_offset_residual_mc in ``signoff run signoff/gmci_pixel.toml``.
+       tests/test_offset.py shows a source at the second stage's gate
+       moving the residual by 3 mV / A1 in both states.
+     - covered. Met after extraction at commit 9cef28a: -0.056 mV at
+       ss_cold, ends -0.181 and +0.098 mV over 20 samples.
+   * - 17
+     - A sigma-only bound leaves the low side over budget
+     - serious
+     - With its negative mean, a design that just meets a sigma of 0.1 mV
+       needs 0.521 to 0.527 V below reset at 1.62 V and C2 = 0.40 pF,
+       against 0.50 V of room.
+     - The Monte Carlo row bounds the mean and three sigma together, and the
+       budget below reset is written out (0.40 + 0.09 + 0.01 V).
+     - Row opamp_offset_residual_mc. The sizing tool's range bound.
+     - covered for the op-amp (same run as finding 16). The sizing tool's
+       bound is open (sizing tool, part 2).
+   * - 18
+     - 20 samples resolve a sigma bound loosely, and one seeding form does
+       not repeat
+     - moderate
+     - A sigma measured from 20 samples lies between 0.73 and 1.26 of the
+       true one in 90% of draws. ``set rndseed`` gave four different draws
+       in four runs, and ``.option seed`` repeated exactly.
+     - The row's bound lies below the budget's (0.25 against 0.3 mV), the
+       PVT set repeats it with 60 samples, and the seed is signoff's
+       (``.option seed=k`` for sample k).
+     - Row opamp_offset_residual_mc60 in ``make pvt``. tests/test_offset.py
+       runs the bench twice with one seed (one figure) and once with another
+       (a second figure).
+     - covered. The 60-sample row gives ends of -0.158 and +0.081 mV at
+       commit 9cef28a. The 20-sample figure moved from -0.150 to -0.181 mV
+       when a layout change renumbered the extracted devices.
+   * - 19
+     - ngspice's default gmin drains the floating integrating node
+     - serious
+     - Holding on C2 at ss, 1.62 V and -40 C drifts 5.9 uV per us with gmin
+       1e-12 and 0.09 uV per us with 1e-15, which is 19 mV per sweep and
+       5.9 mV per ms of hold.
+     - Transient benches run with gmin at 1e-15 or below, and the schematic
+       devices carry their diffusion areas and perimeters (as Magic extracts
+       a shared strip, w x 0.145 um and w + 0.29 um per finger).
+     - tests/test_gmin.py holds a floating node on 0.45 pF and an off switch
+       drain for 100 us with the options of every transient bench in
+       benches/ (0.37 uV of drift against a 10 uV bound) and shows that
+       ngspice's default gmin drifts 211 uV. tests/test_design.py checks the
+       diffusion geometry of every device.
+     - covered for the toggle bench and the op-amp netlist. The droop and
+       psi benches of the pixel are open (pixel benches).
+
+5 Cases found with the new chopper
+==================================
+
+Two further cases were found while the new chopper was characterised. Each
+concerns the pixel's range budget, which the sizing tool is to hold, so each
+is carried under sizing:proof_cases until the tool exists.
+
+.. list-table:: Cases found with the new chopper
+   :header-rows: 1
+   :widths: 4 14 36 30 16
+
+   * - No.
+     - Case
+     - What was seen
+     - Rule for the sizing tool
+     - Pending row
+   * - 5
+     - The reversing offset steps the output every cycle
+     - The part of the offset that the chopper reverses now includes the
+       mirror's mismatch, 5.39 mV of sigma on the schematic over 20 seeds.
+       Its pumped charge cancels over each pair of cycles, but within the
+       pair the output stands one step of (C1 / C2) times that part away,
+       about 24 mV per sigma with C1 = 2 pF and C2 = 0.45 pF.
+     - One step at 3.5 sigma (about 85 mV) is added to the output-range
+       bound on both sides of reset.
+     - sizing:proof_cases
+   * - 6
+     - Input leakage at 125 C is far above the review's estimate
+     - One nfet_01v8 0.5/0.15 drain of 0.0725 um2 and 0.79 um leaks 2.8 pA
+       at 125 C at every process corner, about four times the 0.65 pA of
+       finding 14. The op-amp's inn draws 11.3 pA, four such junctions (two
+       on inn and two on the gate node that the closed switch joins to it).
+       Through C2 that alone moves the output about 80 mV upward over a
+       3.2 ms sweep on 0.45 pF.
+     - The leakage of every junction on vm at the hottest corner, times the
+       sweep, is added to the output-range bound (case 2 of section 3), and
+       the droop estimate of finding 14 is redone with it.
+     - sizing:proof_cases
