@@ -409,8 +409,9 @@ is carried under sizing:proof_cases until the tool exists.
    * - 6
      - Input leakage at 125 C is far above the review's estimate
      - One nfet_01v8 0.5/0.15 drain of 0.0725 um2 and 0.79 um leaks 2.8 pA
-       at 125 C at every process corner, about four times the 0.65 pA of
-       finding 14. The op-amp's inn draws 11.3 pA, four such junctions (two
+       at 125 C at tt, ss and ff (an ngspice operating point of the lone
+       device with drain and source at 0.65 V and gmin at 1e-15), about four
+       times the 0.65 pA of finding 14. The op-amp's inn draws 11.3 pA, four such junctions (two
        on inn and two on the gate node that the closed switch joins to it).
        Through C2 that alone moves the output about 80 mV upward over a
        3.2 ms sweep on 0.45 pF.
