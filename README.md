@@ -53,7 +53,7 @@ The following tools are used. `.ci/run` installs make and patch when they are mi
 | make | the commands of section 2 |
 | patch | the sign-off's planted faults, which are patches applied with `patch -p1` |
 
-PDK_ROOT must be set in the environment to the folder that holds sky130A. Neither `gmci` nor `.ci/run` assumes a default, and both stop with a message naming PDK_ROOT when it is unset or holds no sky130A.
+PDK_ROOT must be set in the environment to the folder that holds sky130A. Neither `gmci` nor `.ci/run` assumes a default, and both stop with a message naming PDK_ROOT when it is unset or holds no sky130A model library.
 
 ## 4 Continuous integration
 

@@ -4,18 +4,29 @@ CI runs `bash .ci/run` on a fresh clone, which installs the Python environment, 
 
 ## 1 Measured wall times
 
-The times below were measured at commit 12e33d9 on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1` on an 8-core machine.
+The times below were measured at commit d34d6e9 on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1` on an 8-core machine.
 
 | step | command | wall time |
 |---|---|---|
-| whole CI run | `taskset -c 0,1 bash .ci/run` | 119 s |
-| of which pytest | `pytest -q` (29 tests) | 59 s |
-| sign-off, timed alone on the same clone | `taskset -c 0,1 signoff run signoff/gmci_pixel.toml -j 2` | 21.5 s |
+| whole CI run | `HOME= taskset -c 0,1 bash .ci/run` | 99 s |
+| pytest, timed alone on the same clone | `taskset -c 0,1 .venv/bin/pytest -q -p no:cacheprovider` (106 tests) | 28.8 s |
+| sign-off, timed alone on the same clone | `taskset -c 0,1 signoff run signoff/gmci_pixel.toml -j 2` | 38.0 s |
 
-The remaining 38 s or so of the CI run are the virtual environment's install, the netlists, benches and layout, and the sign-off run inside `make test`. They were not timed apart.
+The remaining 32 s or so of the CI run are the virtual environment's install and the netlists, benches and layout of the reference case. They were not timed apart.
 
-Without the two-core limit the same run took 130 s for .ci/run and 19.8 s for `signoff run -j 2`, so the machine's other cores do not shorten it.
+pytest fell from 59 s to under 30 s although the tests grew from 31 to 106, because gmci.spice.compose now includes the files of the chosen section of the combined model library directly. ngspice reads them in about 0.4 s, against about 8 s for the same section through a `.lib` statement.
 
 ## 2 What the sign-off run holds
 
-The op-amp is the only cell. DRC (Magic and KLayout) takes about 10 s, LVS and extraction about 2 s each, the loop-gain bench at the five corners about 11 s, and the tail fault (rebuild, extraction and the gain row at five corners) about 9 s. The pixel benches are not built yet. Their planned cost, 1,600 to 2,700 thread-seconds for the psi, harmonic and Monte Carlo transients, will dominate once they land, and this table is renewed with each bench.
+The op-amp is the only cell. Its sign-off run reported the times below (the run of section 1).
+
+| check | time | what runs |
+|---|---|---|
+| drc | 9 s | Magic and KLayout decks on the op-amp |
+| lvs, pex | 2 s each | Magic extraction and netgen |
+| spec | 27 s | loopgain, offset and toggle at the five corners, and the offset bench over 20 mismatch samples at tt |
+| faults | 8 s | the tail fault: rebuild, extraction and the gain row at the five corners |
+
+The toggle bench is the longest deck, about 4 s a corner on one thread. The pixel benches are not built yet. Their planned cost, 1,600 to 2,700 thread-seconds for the psi, harmonic and Monte Carlo transients, will dominate once they land, and this table is renewed with each bench.
+
+`make pvt` (outside CI) ran in 44 s with `JOBS=6` at commit 9cef28a, for the three op-amp benches at 33 corners and the offset bench over 20 and 60 samples.
