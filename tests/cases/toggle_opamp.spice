@@ -1,4 +1,6 @@
-* tests/cases/toggle_opamp.spice  op-amp model with known toggle charge and settling
+* =============================================================================
+* toggle_opamp.spice  op-amp model with known toggle charge
+* =============================================================================
 * The test sets the global parameters toggle_q_rise and toggle_q_fall (charge
 * into inn at each edge of phich, C), toggle_gm_early and toggle_gm_late (S,
 * before and after time toggle_split) and toggle_leak (steady current into inn).
