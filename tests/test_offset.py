@@ -201,10 +201,8 @@ def test_second_stage_offset_keeps_sign(cases):
 # =============================================================================
 
 def test_mismatch_corner_turns_mismatch_on():
-    text = spice.pdk_lib().read_text()
-    section = re.search(r"^\.lib tt_mm\s*$(.*?)^\.endl tt_mm\s*$", text, re.M | re.S)
-    assert section, "no tt_mm section in the model library"
-    assert re.search(r"^\.param MC_MM_SWITCH=1\s*$", section.group(1), re.M)
+    assert ".param MC_MM_SWITCH=1" in spice.library_section("tt_mm")
+    assert ".param MC_MM_SWITCH=0" in spice.library_section("tt")
 
 
 def test_one_seed_gives_one_figure(root, opamp_netlist, cases):
