@@ -6,6 +6,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 from gmci import design, netlist, spice
 
+# A stand-in pixel has no op-amp, so it instantiates this as xop to give the
+# benches' guard a quiet compensation node, xop.yz.
+QUIET_YZ = """.subckt quiet_yz vss
+Ryz yz vss 1k
+.ends quiet_yz
+"""
+
 
 def run_decks(decks):
     # at most two ngspice processes at once

@@ -175,7 +175,7 @@ def test_loader_takes_the_file_values(tmp_path):
 @pytest.mark.parametrize("old, new, field", [
     ('[opamp.m5]\nmodel = "nfet_01v8"\nw     = 2', '[opamp.m5]\nmodel = "nfet_01v8"\nw = -2.0', "m5.w"),
     ('[opamp.m5]\nmodel = "nfet_01v8"\nw     = 2', '[opamp.m5]\nmodel = "nfet_01v8"\nw = "wide"', "m5.w"),
-    ('[opamp.m1]\nmodel = "nfet_01v8"', '[opamp.m1]\nmodel = "nokit_nfet"', "m1.model"),
+    ('[opamp.m1]\nmodel = "nfet_01v8"', '[opamp.m1]\nmodel = "nokit"', "m1.model"),
     ('m     = 4\nrole  = "input pair"', 'm = 0\nrole = "input pair"', "m1.m"),
     ('[opamp.cc]', '[opamp.cx]', "opamp.cc"),
 ])

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from gmci import cases, design, netlist, spice
+from runs import QUIET_YZ
 
 REFERENCE = design.sizing_path("reference")
 PORTS = ("in", "out", "vref", "phi1", "phi2", "phi3", "phi4", "phich", "vdd", "vss")
@@ -450,8 +451,9 @@ Rload vdd vss 1.8meg
 Bchop vdd vss I = 1u*v(phich)/1.8
 Rin in vref 1meg
 Rout out vref 1meg
+xop vss quiet_yz
 .ends gmci_pixel
-"""
+""" + QUIET_YZ
 
 
 def test_model_pixel_mean_current(tmp_path):

@@ -13,7 +13,7 @@ import pytest
 
 from gmci import netlist, spice
 from gmci.design import MODELS, load_sizing, sizing_path
-from runs import one, run_decks
+from runs import QUIET_YZ, one, run_decks
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -81,8 +81,9 @@ Rready on ready 1meg
 Cready ready vss {tau_us}p
 Vlate late vss pwl(0 0 1u 1)
 Bdd vdd vss I = {iref_ua}u*v(ready)*(1 + {late}*v(late))
+xop vss quiet_yz
 .ends gmci_pixel
-"""
+""" + QUIET_YZ
 
 
 # =============================================================================

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from gmci import cases, design, netlist, passives, sizing, spice
+from gmci import cases, design, gmid, netlist, passives, sizing, spice
 from gmci.cli import main as gmci
 
 CHARGE = 1.602176634e-19
@@ -88,13 +88,57 @@ def test_c2_from_the_one_sided_well_by_hand(reference, tech):
     assert figures["well_e_least"] > 1e6
 
 
-def test_predicted_gain_by_hand(reference):
-    # gm/gds of the pair and the load, then of the stage and the sink, from the
-    # least corner's table: the product must agree with the figure printed
+def stage_point(table, device, current, vds, vsb=0.0):
+    """Vgs, gm and gds of a device carrying a current, from its corner's table."""
+    width = device.w * device.m
+    vgs = table.vgs_for_density(current / width, device.l, vds, vsb)
+    return (vgs, table.lookup("gm_w", device.l, vgs, vds, vsb) * width,
+            table.lookup("gds_w", device.l, vgs, vds, vsb) * width)
+
+
+def hand_gain(devices, corner, settings, ibias, vref):
+    """First stage and whole gain, as ratios, with both inputs at vref."""
+    nfet, pfet = gmid.load("nfet_01v8", corner), gmid.load("pfet_01v8", corner)
+    vdd = settings["vdd"]
+    current = ibias * (settings["temp"] + 273.15) / (27 + 273.15)
+    half, second = current / 2, current * devices["m7"].m
+
+    # load diode, then the pair's source with its body effect
+    vsg3 = 0.9
+    for _ in range(20):
+        vsg3 = stage_point(pfet, devices["m3"], half, vsg3)[0]
+    _, _, gds3 = stage_point(pfet, devices["m3"], half, vsg3)
+    source = 0.2
+    for _ in range(20):
+        source = vref - stage_point(nfet, devices["m1"], half, vdd - vsg3 - source, source)[0]
+    _, gm1, gds1 = stage_point(nfet, devices["m1"], half, vdd - vsg3 - source, source)
+
+    # second stage and its sink, with the output at vref
+    _, gm6, gds6 = stage_point(pfet, devices["m6"], second, vdd - vref)
+    _, _, gds7 = stage_point(nfet, devices["m7"], second, vref)
+
+    first = gm1 / (gds1 + gds3)
+    return first, first * gm6 / (gds6 + gds7)
+
+
+def test_predicted_gain_by_hand(reference, tech):
+    # A0 = gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7), from gm and gds per um
+    # of the tables at each device's current and Vds. The bias is PTAT, so
+    # its 0.5 uA at 27 C grows with absolute temperature. The least gain is
+    # at ss_hot, about 39.7 dB in the first stage and 80.8 dB in all.
     case, opamp, pixel = reference
-    least = min(opamp.gain_db, key=opamp.gain_db.get)
-    assert pixel.figures["gain_db_least"] == pytest.approx(opamp.gain_db[least], abs=1e-9)
-    assert opamp.first_gain_db[least] < opamp.gain_db[least] - 30
+    devices = sizing.opamp_devices(opamp, tech)
+    gains = {corner: hand_gain(devices, corner, settings, opamp.ibias, pixel.vref)
+             for corner, settings in tech.corners.items()}
+    db = {corner: 20 * math.log10(gain) for corner, (_, gain) in gains.items()}
+    least = min(db, key=db.get)
+    assert least == "ss_hot"
+    assert 20 * math.log10(gains[least][0]) == pytest.approx(39.7, abs=0.5)
+    assert pixel.figures["gain_db_least"] == pytest.approx(db[least], abs=1.0)
+    for corner in tech.corners:
+        assert pixel.figures[f"gain_db_{corner}"] == pytest.approx(db[corner], abs=1.0)
+        assert opamp.first_gain_db[corner] == pytest.approx(
+            20 * math.log10(gains[corner][0]), abs=1.0)
 
 
 def test_vref_keeps_the_tail_and_the_switches(reference, tech):
@@ -213,8 +257,8 @@ def test_resistor_fit_against_a_third_length():
 def test_passives_refuse_bad_corners():
     with pytest.raises(design.SizingError):
         passives.mim("nokit")
-    with pytest.raises(design.SizingError):
-        passives.resistor("nokit_po")
+    with pytest.raises(design.SizingError, match="nokit"):
+        passives.resistor("nokit")
     with pytest.raises(spice.SpiceError):
         spice.library_section("tt", res="low", cap="nom")
     with pytest.raises(design.SizingError):

@@ -2,11 +2,13 @@
 # netlist.py  cell netlists and benches from the Jinja2 templates
 # =============================================================================
 
+import math
 from pathlib import Path
 
 import jinja2
 
-from gmci.design import build_dir, load_sizing, sizing_path
+from gmci import theory
+from gmci.design import SizingError, build_dir, load_sizing, sizing_path
 from gmci.layout.primitives import STRIP
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -18,6 +20,32 @@ CELLS = {"gmci_opamp": "opamp", "gmci_ptat": "ptat", "gmci_pixel": "pixel"}
 BENCHES = {"loopgain": "opamp", "offset": "opamp", "toggle": "opamp",
            "startup": "pixel", "supply": "pixel", "eta": "pixel", "ramp": "pixel",
            "psi": "pixel", "harmonic": "pixel"}
+
+
+# harmonic bench: sweeps of 16 cycles, f response a quarter of the one-sided swing
+HARMONIC_CYCLES = 16
+HARMONIC_SHARE  = 0.25
+
+
+def harmonic_amplitude(case, predicted):
+    """Sine amplitude in A whose response at f over a harmonic sweep is a quarter
+    of the predicted one-sided swing; 0 where the sizing predicts no response.
+
+    The bench's sine starts at phase 0 with the first tau1, so its response is
+    the imaginary part of the base gain (GMCI thesis, equation 2.32) rather
+    than the window, its magnitude, which reads 1.2% high for the reference.
+    """
+    c2 = predicted["c2_pf"] * 1e-12
+    if not c2 > 0:
+        raise SizingError(f"predicted.c2_pf must be positive, got {predicted['c2_pf']!r}")
+    timing = theory.Timing(*(case[f"tau{k}_us"] * 1e-6 for k in (1, 2, 3, 4)),
+                           HARMONIC_CYCLES)
+    gain = complex(theory.gmci_gain(2 * math.pi * case["f_khz"] * 1e3, timing))
+    volts_per_amp = predicted["eta"] * abs(gain.imag) / c2
+    swing = predicted["swing_v"]
+    if not (volts_per_amp > 0 and swing > 0 and math.isfinite(volts_per_amp * swing)):
+        return 0.0
+    return HARMONIC_SHARE * swing / volts_per_amp
 
 
 def environment():
@@ -39,8 +67,12 @@ def render_opamp(sizing, header):
 
 def render_bench(name, sizing, header):
     template = environment().get_template(f"{name}.sp.j2")
+    stimulus = {}
+    if name == "harmonic":
+        stimulus["amplitude_a"] = harmonic_amplitude(sizing["case"], sizing["predicted"])
+        stimulus["share"] = HARMONIC_SHARE
     return template.render(bias=sizing["bias"], case=sizing["case"],
-                           predicted=sizing["predicted"], header=header)
+                           predicted=sizing["predicted"], stimulus=stimulus, header=header)
 
 
 def write_netlists(case):

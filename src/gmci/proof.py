@@ -15,7 +15,7 @@ from gmci.design import ROOT, SizingError, load_sizing
 
 TOLERANCE      = 0.10       # relative, predicted against simulated
 HARMONIC_ROW   = 30.0       # dB, 2f below f
-HARMONIC_CYCLES = 16        # cycles of the harmonic bench's sweeps
+HARMONIC_CYCLES = netlist.HARMONIC_CYCLES
 CORNER         = ("tt", 1.8, 27.0)
 BENCHES        = ("eta", "psi", "ramp", "harmonic")
 
@@ -73,15 +73,17 @@ class Proof:
         return "\n".join(lines)
 
 
-def window_responses(case, eta, c2):
-    """f and 2f responses of a 16-cycle sweep to a sine of the case's amplitude,
-    from the transmission window (GMCI thesis, equations 2.29 and 2.36)."""
+def window_responses(case, eta, c2, amplitude):
+    """f and 2f responses of a 16-cycle sweep to the harmonic bench's sine, which
+    starts at phase 0 with the first tau1: the imaginary part of the base gain
+    at f, and the larger part at 2f for phases 0 and 90 degrees (GMCI thesis,
+    equation 2.32)."""
     timing = theory.Timing(case.tau1, case.tau2, case.tau3, case.tau4, HARMONIC_CYCLES)
     omega = 2 * math.pi * case.f
-    amplitude = abs(case.signal)
-    gain = eta * amplitude / c2
-    return (gain * float(theory.gmci_window(omega, timing)),
-            gain * float(theory.gmci_window(2 * omega, timing)))
+    scale = eta * abs(amplitude) / c2
+    at_f = complex(theory.gmci_gain(omega, timing))
+    at_2f = complex(theory.gmci_gain(2 * omega, timing))
+    return scale * abs(at_f.imag), scale * max(abs(at_2f.imag), abs(at_2f.real))
 
 
 def fitted_ramp(folder):
@@ -158,13 +160,16 @@ def prove(case, tech=None, keep=None):
         runs["ramp"] = runs["ramp"] + fitted_ramp(folder / "ramp")
 
     figures = pixel.figures
+    amplitude = netlist.harmonic_amplitude(sized["case"], sized["predicted"])
+    f_response, f2_response = window_responses(case, figures["eta"], pixel.c2, amplitude)
     pairs = (
         Pair("eta", figures["eta"], _figure(runs["eta"], "eta", "eta"), ""),
         Pair("PSI gain", figures["psi_gain_uv_per_e"],
              _figure(runs["psi"], "psi", "gain_uv_per_e"), "uV/e"),
         Pair("swing below reset", figures["swing_v"],
              _figure(runs["ramp"], "ramp", "swing_v"), "V"),
+        Pair("f response, harmonic", f_response * 1e3,
+             _figure(runs["harmonic"], "harmonic", "f_uv") * 1e-3, "mV"),
     )
-    f_response, f2_response = window_responses(case, figures["eta"], pixel.c2)
     return Proof(case.name, pairs, f_response, f2_response,
                  _figure(runs["harmonic"], "harmonic", "rejection_2f_db"))

@@ -22,4 +22,7 @@ Rout out vss 1e12
 Ileak vss inn {toggle_leak}
 
 Rbias ibias vss 1e6
+
+* quiet compensation node for the bench's guard
+Ryz yz vss 1k
 .ends gmci_opamp

@@ -482,7 +482,7 @@ def draw(sizing):
     x_ry = snap(x_res + res_span - rz.w / 2)
     low = cap.top_met2
     y_yz = snap((low[1] + low[3]) / 2)
-    track(cell, y_yz, [x_rc], reach=[low[0]])
+    yz = track(cell, y_yz, [x_rc], reach=[low[0]])
     column(cell, x_rc, res.ends[0][1] + 0.2, y_yz)
     column(cell, x_ry, res.ends[1][1] + 0.2, y_y)
     track(cell, y_y, [b.strips[2], x_ry], reach=[y_gate])
@@ -496,6 +496,10 @@ def draw(sizing):
     p.label(cell, "met1", "ibias", (bias[0] + bias[2]) / 2, (bias[1] + bias[3]) / 2)
     p.label(cell, "met1", "vss", width_cell / 2, RING / 2)
     p.label(cell, "met1", "vdd", width_cell / 2, y_ntop - RING / 2)
+
+    # The benches guard the compensation node, and extraction keeps only
+    # labelled names, so yz is labelled although it is no port.
+    p.label(cell, "met2", "yz", (yz[0] + yz[2]) / 2, y_yz)
     return lib
 
 

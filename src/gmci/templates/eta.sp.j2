@@ -1,6 +1,7 @@
 {#- =============================================================================
     eta.sp.j2  injection efficiency from a charge packet at in
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set reset_us   = 10 %}
 {%- set gap_us     = 0.2 %}
 {%- set edge_us    = 0.01 %}
@@ -51,9 +52,11 @@ Rphich phichs phich 1k
 .option gmin=1e-15 noopiter reltol=1e-5 abstol=1e-15
 
 .control
+{{- guard.start() }}
 
 * with the packet
 tran 10n {{ time(to_us) }} 0 50n
+{{- guard.check("xdut.xop.yz") }}
 meas tran charge_packet integ i(Vpin) from={{ time(from_us) }} to={{ time(to_us) }}
 set packet_run = "$&charge_packet"
 
@@ -61,6 +64,7 @@ set packet_run = "$&charge_packet"
 alterparam packet=0
 reset
 tran 10n {{ time(to_us) }} 0 50n
+{{- guard.check("xdut.xop.yz") }}
 meas tran charge_dark integ i(Vpin) from={{ time(from_us) }} to={{ time(to_us) }}
 
 let eta = ($packet_run - charge_dark)/{{ packet_fc }}f
@@ -71,6 +75,7 @@ echo "charge_packet_fc = $&charge_packet_fc"
 echo "charge_dark_fc = $&charge_dark_fc"
 echo "window_from_us = {{ from_us }}"
 echo "window_to_us = {{ to_us }}"
+{{- guard.report() }}
 .endc
 
 .end

@@ -1,20 +1,22 @@
 {# =============================================================================
     harmonic.sp.j2  response to a sine at f against 2f
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set cycles     = 16 %}
 {%- set reset_us   = 10 %}
 {%- set gap_us     = 0.2 %}
 {%- set edge_us    = 0.01 %}
-{%- set step_us    = 0.5 %}
 {%- set floor_v    = 1e-4 %}
 {%- set period_us  = 1000 / case.f_khz %}
+{%- set step_us    = period_us / 200 %}
 {%- set add_us     = case.tau1_us %}
 {%- set dump_us    = case.tau1_us + case.tau2_us %}
 {%- set clear_us   = case.tau1_us + case.tau2_us + case.tau3_us %}
 {%- set start_us   = reset_us + gap_us %}
 {%- set stop_us    = start_us + cycles * period_us %}
 {%- set shortest   = [case.tau1_us, case.tau2_us, case.tau3_us, case.tau4_us] | min %}
-{%- set signal_a   = case.signal_pa * 1e-12 %}
+{%- set signal_a   = stimulus.amplitude_a %}
+{%- set expected_v = stimulus.share * predicted.swing_v %}
 {%- set f_hz       = case.f_khz * 1e3 %}
 {%- macro time(t) %}{{ "%.4f" | format(t) }}u{% endmacro %}
 {%- macro hz(f) %}{{ "%.6g" | format(f) }}{% endmacro %}
@@ -26,13 +28,16 @@ alterparam on_f={{ on_f }}
 alterparam on_2f0={{ on_2f0 }}
 alterparam on_2f90={{ on_2f90 }}
 reset
-tran 10n {{ time(stop_us) }} 0 {{ step_us }}u
+tran 10n {{ time(stop_us) }} 0 {{ time(step_us) }}
 meas tran {{ name }} find v(out) at={{ time(stop_us) }}
+{{- guard.check("xdut.xop.yz") }}
 {%- endmacro -%}
 harmonic  response of the pixel to a sine at f and at 2f in single sweeps
 * {{ header }}
 
-* input selection: sine at f, at 2f in phase 0 or 90 degrees, or dark
+* Input selection: sine at f, at 2f in phase 0 or 90 degrees, or dark. The
+* amplitude is set so that the f response is {{ (stimulus.share * 100) | round | int }}% of the predicted one-sided
+* swing ({{ "%.4g" | format(expected_v * 1e3) }} mV), which puts the 100 uV floor more than 60 dB below it.
 .param on_f=0 on_2f0=0 on_2f90=0
 .param signal={{ "%.6g" | format(signal_a) }}
 
@@ -100,16 +105,19 @@ Rphich phichs phich 1k
 
 * gmin is lowered because the default of 1e-12 drains the floating node vm.
 * reltol is tightened because at the default of 1e-3 the zigzag's truncation
-* errors add up to about 1 mV over a sweep, the size of the figures.
+* errors add up to about 1 mV over a sweep. The maximum step is tau / 200,
+* because a 0.5 us step at ff, 1.98 V and -40 C read 2f responses that
+* tighter settings did not.
 .option gmin=1e-15 reltol=1e-4
 
 .control
+{{- guard.start() }}
 {%- if shortest < 4 * gap_us %}
 echo "error: a phase of {{ shortest }} us is too short for the {{ gap_us }} us gaps between clock edges"
 quit 1
 {%- endif %}
 {%- if signal_a == 0 %}
-echo "error: the case has no signal to modulate"
+echo "error: the sizing predicts no f response to set the sine's amplitude from"
 quit 1
 {%- endif %}
 
@@ -143,6 +151,9 @@ echo "rejection_2f_at_floor = $&at_floor"
 echo "f_uv = $&f_uv"
 echo "f2_0_uv = $&f2_0_uv"
 echo "f2_90_uv = $&f2_90_uv"
+echo "f_expected_uv = {{ "%.6g" | format(expected_v * 1e6) }}"
+echo "amplitude_pa = {{ "%.6g" | format(signal_a * 1e12) }}"
+{{- guard.report() }}
 .endc
 
 .end

@@ -1,16 +1,17 @@
 {# =============================================================================
     psi.sp.j2  background rejection and error of PSI sweeps
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set reset_us   = 10 %}
 {%- set gap_us     = 0.2 %}
 {%- set edge_us    = 0.01 %}
-{%- set step_us    = 0.5 %}
 {%- set floor_v    = 1e-4 %}
 {%- set tolerance  = 20 %}
 {%- set margin_v   = 0.15 %}
 {%- set bg_limit   = 1 %}
 {%- set charge     = 1.602176634e-19 %}
 {%- set period_us  = 1000 / case.f_khz %}
+{%- set step_us    = period_us / 100 %}
 {%- set add_us     = case.tau1_us %}
 {%- set dump_us    = case.tau1_us + case.tau2_us %}
 {%- set clear_us   = case.tau1_us + case.tau2_us + case.tau3_us %}
@@ -33,15 +34,32 @@
 {{- edge(c + to_us, level, 0) }}
 {%- endfor %}
 {%- endmacro %}
+{%- macro drops() %}
+{%- set last = start_us + (case.m - 1) * period_us %}
+
+* what the background leaves across S2 at the end of tau1 and across S1 at
+* the ends of tau2 and tau4, in the last cycle
+meas tran n3_tau1 find v(xdut.n3) at={{ time(last + add_us) }}
+meas tran in_tau2 find v(in) at={{ time(last + dump_us) }}
+meas tran in_tau4 find v(in) at={{ time(stop_us) }}
+meas tran vref_level find v(vref) at={{ time(stop_us) }}
+let n3_tau1_drop_uv = 1e6*(n3_tau1 - vref_level)
+let in_tau2_drop_uv = 1e6*(in_tau2 - vref_level)
+let in_tau4_drop_uv = 1e6*(in_tau4 - vref_level)
+echo "n3_tau1_drop_uv = $&n3_tau1_drop_uv"
+echo "in_tau2_drop_uv = $&in_tau2_drop_uv"
+echo "in_tau4_drop_uv = $&in_tau4_drop_uv"
+{%- endmacro %}
 {%- macro sweep(name, on_a, on_b, on_bg) %}
 alterparam on_a={{ on_a }}
 alterparam on_b={{ on_b }}
 alterparam on_bg={{ on_bg }}
 reset
-tran 10n {{ time(stop_us) }} 0 {{ step_us }}u
+tran 10n {{ time(stop_us) }} 0 {{ time(step_us) }}
 meas tran {{ name }} find v(out) at={{ time(stop_us) }}
 meas tran {{ name }}_low min v(out) from={{ time(start_us) }} to={{ time(stop_us) }}
 meas tran {{ name }}_high max v(out) from={{ time(start_us) }} to={{ time(stop_us) }}
+{{- guard.check("xdut.xop.yz") }}
 {%- endmacro -%}
 psi  rejection of a background by the pixel in PSI sweeps A and B
 * {{ header }}
@@ -112,11 +130,15 @@ Rphi4 phi4s phi4 1k
 Rphich phichs phich 1k
 
 * gmin is lowered because the default of 1e-12 drains the floating node vm.
-* reltol is tightened because at the default of 1e-3 the zigzag's truncation
-* errors add up to about 1 mV over a sweep, the size of the figures.
-.option gmin=1e-15 reltol=1e-4
+* chgtol and trtol are tightened because the background error compares two
+* differential outputs that differ by well under a millivolt, while the
+* default chgtol of 1e-14 C is 17 mV on C2. With the defaults it read 0.49%
+* at ss, 1.62 V and -40 C, and with chgtol alone 0.33% at ff, 1.98 V and
+* -40 C, where ten times tighter settings read under 0.02%.
+.option gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1
 
 .control
+{{- guard.start() }}
 {%- if shortest < 4 * gap_us %}
 echo "error: a phase of {{ shortest }} us is too short for the {{ gap_us }} us gaps between clock edges"
 quit 1
@@ -136,6 +158,7 @@ quit 1
 
 * sweeps, each read at the end of tau4 of its last cycle
 {{- sweep("va_bg", 1, 0, 1) }}
+{{- drops() }}
 {{- sweep("vb_bg", 0, 1, 1) }}
 {{- sweep("va_sig", 1, 0, 0) }}
 {{- sweep("vb_sig", 0, 1, 0) }}
@@ -211,6 +234,7 @@ echo "nominal_tolerance_pct = {{ tolerance }}"
 echo "refused_off_nominal = $&refused_off_nominal"
 echo "refused_background = $&refused_background"
 echo "refused_range = $&refused_range"
+{{- guard.report() }}
 .endc
 
 .end

@@ -1,6 +1,7 @@
 {#- =============================================================================
     startup.sp.j2  pixel bias start-up after supply ramps and a dip
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set band       = 0.05 %}
 {%- set ramp_us    = 10 %}
 {%- set slow_us    = 10000 %}
@@ -52,9 +53,12 @@ Xdut in out vref phi1 phi2 phi3 phi4 phich vpix 0 gmci_pixel
 * forced start: the operating point begins with the PTAT's sources conducting
 .nodeset v(xdut.xptat.pg)=0.8
 
-.option gmin=1e-15
+* reltol is tightened because at ff, 1.98 V and -40 C one trap step at the
+* default threw yz to 532 V, where the xhigh_po body resistance turns negative.
+.option gmin=1e-15 reltol=1e-4
 
 .control
+{{- guard.start() }}
 op
 let reference = i(vidd)
 let reference_ua = 1e6*reference
@@ -62,6 +66,7 @@ echo "startup_reference_ua = $&reference_ua"
 
 * brown-out: VDD at {{ dip_v }} V for {{ low_us }} us, back in {{ ramp_us }} us, timed from its return
 tran 20n {{ back_us + window_us }}u 0 0.2u
+{{- guard.check("xdut.xop.yz") }}
 {{- settle("brownout", back_us, back_us + window_us) }}
 
 * {{ ramp_us }} us ramp from 0, timed from the start of the ramp
@@ -73,6 +78,7 @@ alterparam t3={{ ramp_us + 2 }}u
 alterparam t4={{ ramp_us + 3 }}u
 reset
 tran 20n {{ ramp_us + window_us }}u 0 0.2u
+{{- guard.check("xdut.xop.yz") }}
 {{- settle("fast", 0, ramp_us + window_us) }}
 
 * {{ slow_us // 1000 }} ms ramp from 0, timed from VDD reaching its final value
@@ -82,6 +88,7 @@ alterparam t3={{ slow_us + 2 }}u
 alterparam t4={{ slow_us + 3 }}u
 reset
 tran 100n {{ slow_us + window_us }}u 0 1u
+{{- guard.check("xdut.xop.yz") }}
 {{- settle("slow", slow_us, slow_us + window_us) }}
 
 let worst = tran1.brownout
@@ -92,6 +99,7 @@ if tran3.slow > worst
   let worst = tran3.slow
 end
 echo "startup_us = $&worst"
+{{- guard.report() }}
 .endc
 
 .end

@@ -1,6 +1,7 @@
 {# =============================================================================
     supply.sp.j2  mean vdd current over one period of a PSI sweep
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set reset_us   = 10 %}
 {%- set gap_us     = 0.2 %}
 {%- set edge_us    = 0.01 %}
@@ -88,14 +89,17 @@ Rphich phichs phich 1k
 .option gmin=1e-15
 
 .control
+{{- guard.start() }}
 {%- if shortest < 4 * gap_us %}
 echo "error: a phase of {{ shortest }} us is too short for the {{ gap_us }} us gaps between clock edges"
 quit 1
 {%- endif %}
 tran 10n {{ time(to_us) }} 0 {{ step_us }}u
+{{- guard.check("xdut.xop.yz") }}
 meas tran vdd_current avg i(Vdd) from={{ time(from_us) }} to={{ time(to_us) }}
 let idd_ua = -1e6*vdd_current
 echo "idd_ua = $&idd_ua"
+{{- guard.report() }}
 .endc
 
 .end

@@ -1,6 +1,7 @@
 {# =============================================================================
     toggle.sp.j2  chopper toggle charge and settling in hold
     ============================================================================= -#}
+{%- import "guard.j2" as guard %}
 {%- set c2_pf      = 0.45 %}
 {%- set step_ns    = 5 %}
 {%- set first_us   = 30 %}
@@ -36,7 +37,9 @@ Rch chs ch 1k
 .option gmin=1e-15 reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control
+{{- guard.start() }}
 tran {{ step_ns }}n {{ stop_us }}u 0 50n
+{{- guard.check("xdut.yz") }}
 linearize
 
 * ngspice clamps an index past the end, so a short run must stop here
@@ -115,6 +118,7 @@ echo "charge_fall_fc = $&charge_fall_fc"
 echo "charge_pair_fc = $&charge_pair_fc"
 echo "settle_rise_us = $&settle_rise_us"
 echo "settle_fall_us = $&settle_fall_us"
+{{- guard.report() }}
 .endc
 
 .end
