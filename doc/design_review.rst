@@ -253,11 +253,10 @@ The fifteen findings and their status are listed in the table below.
      - The ramp current is at least 10 nA, which keeps the leakage change
        under 1% of it, so the INL measures the integrator.
      - ramp bench at the five CI corners.
-     - covered on the schematic. benches/ramp.sp runs at 10 nA, the least
-       the fix allows, and reads 0.23 to 0.49% at the five corners. Most of
-       the 0.488% at ss_cold is the op-amp's lag of about 63 ns at the start
-       of the ramp, not nonlinearity, so the INL grows with the ramp current
-       (0.72% at 20 nA, tt).
+     - covered on the schematic. The ramp bench now drives node in without
+       Rd (finding M3 of section 6), so no leakage bends the ramp. Its 10 nA
+       flows in steps, read after a pause each, and reads 0.0009 to 0.0024%
+       at the five corners (doc/pixel.rst, section 5.1).
 
 3 Cases found after the review
 ==============================
@@ -465,3 +464,214 @@ is carried under sizing:proof_cases until the tool exists.
        sweep, is added to the output-range bound (case 2 of section 3), and
        the droop estimate of finding 14 is redone with it.
      - sizing:proof_cases
+
+6 Findings of the review of the pixel's benches
+===============================================
+
+A review ran the pixel's benches on the committed reference and on detector
+cases the project had not seen, and found places where a figure came from
+the bench or the solver rather than from the pixel. Its findings M2, M3, M7,
+20 and 23 concern the benches. The work on them found the further cases N1 to
+N6, and a reading of the tests found the gaps T1 to T7. Each is listed below
+with the test or run that covers it. The figures are given in doc/pixel.rst,
+sections 5 to 7.
+
+.. list-table:: Findings of the review of the pixel's benches
+   :header-rows: 1
+   :widths: 4 12 9 27 25 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - M2
+     - The harmonic bench measured its floor
+     - serious
+     - A weak-signal case's 2f outputs of 1.2 and 1.7 uV against 929 uV at f
+       were reported as 19.4 dB because of the 100 uV floor. At ff_cold a
+       0.5 us step read 32.1 dB where tighter settings reached the floor.
+     - The amplitude is set from the sizing, so that the f response is a
+       quarter of the predicted swing, and the maximum step is tau / 200.
+     - harmonic row at the five corners; stand-in tests of the figure with
+       unequal phases in both orders, at the floor and dead
+       (tests/test_psi.py); the proof's f response against its prediction.
+     - covered. ff_cold reads 61.6 dB and the least is 43.4 dB at ss_cold
+       (N3).
+   * - M3
+     - A low Rd bent the capacity ramp
+     - serious
+     - A 50 Mohm detector took 7.9 nA of the 10 nA ramp and the span read
+       0.6 mV. fast_bright's swing read 0.237 V against 0.613 V predicted.
+     - The ramp bench drives node in from current sources with Cdet and
+       without Rd, and its length follows the sized C2 and the run's supply.
+     - ramp row at the five corners; stand-in tests (tests/test_ramp.py);
+       the proof on fast_bright.
+     - covered. fast_bright's ramp reads 0.684 V, and its swing misses the
+       prediction as the other cases do (N6).
+   * - M7
+     - A start-up miss came from the kit's resistor model
+     - moderate
+     - At ff, 1.98 V, -40 C one trap step put 532 V on yz, where xhigh_po's
+       body resistance turns negative. yz ran to 1.0 MV and the run read the
+       full 210 us.
+     - The start-up bench runs at reltol 1e-4, and every transient bench
+       guards yz.
+     - the start-up bench at ff_1v98_m40 (make pvt); the guard tests
+       (tests/test_guard.py).
+     - covered. The corner reads 10.23 us, and the old deck's run trips the
+       guard (doc/ptat.rst, section 3.5).
+   * - 20
+     - Tighter psi numerics could overrun CI
+     - serious
+     - A rule of a tenth of the margin forces reltol 1e-5 on the psi bench,
+       whose runs are most of CI's time, and the Monte Carlo uses the same
+       deck.
+     - The bound is a fifth of the margin. The Monte Carlo rows may keep
+       looser settings if their own check allows, and CI's time is
+       re-costed from measured runs.
+     - studies/convergence.py (make convergence); doc/ci_budget.md.
+     - covered. The psi bench keeps reltol 1e-4 with chgtol 1e-17 and
+       trtol 1. The Monte Carlo rows run the same settings, because their
+       refusal reads the background error too (N2).
+   * - 23
+     - The yz guard would fail after extraction
+     - serious
+     - Extraction keeps only labelled net names, so a measure of yz fails,
+       or a harness that skips it never trips.
+     - yz is labelled in the op-amp's layout. The guard records its least and
+       greatest level and stops the deck when the vector is missing.
+     - the toggle bench on the extracted op-amp at the five corners; the
+       guard tests on every transient bench (tests/test_guard.py).
+     - covered for the op-amp. The extracted netlist names yz, and toggle
+       reads 0.51 to 1.16 V. The pixel has no layout yet.
+   * - M1
+     - The cause of ss_cold's rejection was misread
+     - moderate
+     - The notes put the 53.7 dB at ss_cold on the op-amp's tracking of the
+       tau3 ramp. The switches set it: node in sits 90 uV above vref at the
+       end of tau2 and n3 58 uV at the end of tau1, against 3 to 6 uV at tt.
+     - The notes and the pending row are corrected. The psi bench prints the
+       two drops. The design fix is the sizing's (plan, section 2.8).
+     - psi bench's drop figures at the five corners; tau2 doubled at ss_cold
+       reads 74.7 dB.
+     - words corrected; the design fix is open (sizing)
+   * - N1
+     - The ramp's INL measured the op-amp's lag
+     - serious
+     - With a continuous ramp and no Rd, INL read 0.55% at ss_cold and 0.51%
+       at ff_cold, past the 0.5% row, and 0.72% at 20 nA against 0.31% at
+       10 nA (tt). The op-amp lags a moving output by about 63 ns, which the
+       fit counted as nonlinearity.
+     - The ramp current flows in steps and the output is read after a pause
+       behind each.
+     - ramp row at the five corners; a stand-in with a 100 ns lag reads the
+       same capacity and an INL under 0.01% (tests/test_ramp.py).
+     - covered. 0.0009 to 0.0024%.
+   * - N2
+     - The psi bench's background error followed the solver
+     - serious
+     - The error compares two outputs that differ by microvolts, and
+       ngspice's default chgtol of 1e-14 C is 17 mV on C2. tt sample 19 read
+       1.17% at reltol 1e-5 and was refused, and ff_cold read 0.33% with
+       chgtol alone, against 0.005% and 0.017% converged.
+     - chgtol 1e-17 and trtol 1, reltol 1e-4, tau / 100.
+     - studies/convergence.py at tt, ss_cold, ff_cold and tt sample 19.
+     - covered
+   * - N3
+     - The 2f figure at ss_cold is the background rejection
+     - moderate
+     - The sine's offset of its own amplitude is a background that the dark
+       sweep does not hold. At ss_cold the offset alone reads -868 uV of the
+       -921 uV 2f response, which puts the row at 43.4 dB.
+     - None in the bench. The offset is a photocurrent's mean. The figure
+       rises with the rejection (M1).
+     - harmonic row at ss_cold.
+     - met, printed
+   * - N4
+     - The expected f response was the window's magnitude
+     - minor
+     - The bench's sine starts at phase 0 with tau1 and collects the
+       imaginary part of the base gain, 1.2% below the magnitude. A stand-in
+       at the predicted eta and C2 read 148.9 mV against 150.8 mV.
+     - The amplitude and the proof's prediction use the imaginary part.
+     - tests/test_psi.py (stand-in at the predicted pixel);
+       tests/test_proof.py (hand calculation).
+     - covered
+   * - N5
+     - The yz guard passed a run without vdd
+     - minor
+     - Without v(vdd) the band could not be evaluated and the deck went on.
+     - A missing vdd vector stops the deck as a missing yz does.
+     - tests/test_guard.py
+     - covered
+   * - N6
+     - The swing prediction misses the stepped ramp
+     - moderate
+     - The sizing predicts the swing from the sink's Vdsat, 0.603 V for the
+       reference, and the stepped ramp reads 0.676 V (12%). All three cases
+       miss the proof's 10% on the swing alone.
+     - Another issue's work (plan, section 4: a DC sweep of the sized
+       op-amp's output).
+     - tests/test_proof.py, three strict expected failures with their
+       figures.
+     - open (sizing:proof_cases)
+   * - T1
+     - psi refusals were tested only for quit 1
+     - minor
+     - No stand-in crossed the 0.15 V range, the short-phase and no-signal
+       refusals were never rendered, and one test checked its own helper.
+     - Stand-in runs 2 mV each side of 0.15 V and 1.65 V, every refusal
+       rendered with its message, the floor test on the runs.
+     - tests/test_psi.py
+     - covered
+   * - T2
+     - The harmonic figure ran on no stand-in
+     - moderate
+     - The larger 2f phase, the floor and the refusal were untested.
+     - A gated stand-in with known 2f charges, in both orders, at and above
+       the floor, dead, and the refusal without an f response.
+     - tests/test_psi.py
+     - covered
+   * - T3
+     - ramp_fit.py's inputs were partly untested
+     - minor
+     - A first row off 0 electrons, no folder and no SIGNOFF_DIR, a flat
+       output through main, a missing ramp_down.txt.
+     - One case each, failing with its message.
+     - tests/test_ramp.py
+     - covered
+   * - T4
+     - The proof's failures were untested
+     - minor
+     - The ProofError of a failed ramp fit, and ``gmci prove`` exiting 1 on
+       a miss.
+     - Both tested, and exit 0 when met.
+     - tests/test_proof.py
+     - covered
+   * - T5
+     - A gain test could not fail
+     - minor
+     - tests/test_sizing.py compared gain_db_least with the minimum that
+       defines it.
+     - The gain is worked out in the test from gm and gds of the tables at
+       the sized operating point, within 1 dB at each corner.
+     - tests/test_sizing.py
+     - covered. 80.84 dB at ss_hot against 80.79 dB predicted.
+   * - T6
+     - Made-up kit names were not nokit
+     - minor
+     - nokit_nfet and nokit_po.
+     - Both are nokit.
+     - tests/test_design.py, tests/test_sizing.py
+     - covered
+   * - T7
+     - CI did not check Python and ngspice
+     - minor
+     - An older python3 or ngspice failed late, after apt-get and pip.
+     - .ci/run checks Python 3.11 or newer with venv and ensurepip, and
+       ngspice 45, before it builds, and names what is missing.
+     - tests/test_ci.py
+     - covered

@@ -536,10 +536,14 @@ inp is driven from vref in the pixel. In the pixel the 11.3 pA at inn flows
 through C2 for the whole sweep, about 80 mV over 3.2 ms on 0.45 pF toward
 the upper side, and the sizing tool must count it at the hottest corner.
 
-The full set of 33 PVT corners, from ``make pvt`` at commit 9cef28a
-(doc/pvt/table.md), gives at least 80.86 dB (sf, 1.62 V, 125 C), at least
-60.2 degrees (fs, 1.98 V, 125 C), a residual between -0.060 and -0.024 mV,
-a pair charge between -0.105 and -0.015 fC, and settling within 0.30 us.
+The full set of 33 PVT corners, from ``make pvt`` at commit 9cef28a with the
+hand sizes, gave at least 80.86 dB (sf, 1.62 V, 125 C), at least 60.2 degrees
+(fs, 1.98 V, 125 C), a residual between -0.060 and -0.024 mV, a pair charge
+between -0.105 and -0.015 fC, and settling within 0.30 us. doc/pvt/table.md
+no longer holds that run. With the tool's sizes, ``make pvt`` at commit
+50a821b gives at least 79.72 dB (ff, 1.62 V, 125 C), at least 68.21 degrees
+(fs, 1.98 V, 125 C), a residual between -0.056 and -0.023 mV, a pair charge
+between -0.116 and -0.038 fC, and settling within 0.28 us.
 
 The bias in these benches is an ideal PTAT current, so the spread of the
 resistor in the real PTAT bias is not in these figures. It enters when

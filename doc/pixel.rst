@@ -330,33 +330,454 @@ timing, detector and currents from the sizing's [case] table, vref from
        a run without the packet
      - eta
    * - ramp
-     - eta measured as in the eta bench, then CTIA ramps of 10 nA down and up
-       from the reset level for 100 us each; benches/ramp_fit.py fits them as
-       the post script
+     - eta measured as in the eta bench, then CTIA ramps down and up from the
+       reset level in steps of 10 nA, the output read after a pause behind
+       each step; benches/ramp_fit.py fits them as the post script
      - capacity_e, inl_pct, the spans of each side, swing_v
    * - psi
      - four sweeps of m cycles after a 10 us reset: A and B with signal and
        background, then with signal alone; V_A and V_B are read at the end of
        tau4 of the last cycle
      - rejection_db, bg_error_pct, diff_sig_mv, gain_uv_per_e, out_min_v,
-       out_max_v, and the refusal flags
+       out_max_v, the refusal flags, and the drops that the background leaves
+       across S2 and S1
    * - harmonic
-     - sweeps of 16 cycles with a sine of the signal's amplitude on top of
-       the signal current, at f and at 2f in phases 0 and 90 degrees, each
-       less a dark sweep
-     - rejection_2f_db, f_uv, f2_0_uv, f2_90_uv
+     - sweeps of 16 cycles with a sine at f, and at 2f in phases 0 and 90
+       degrees, each less a dark sweep, at an amplitude set from the sizing
+     - rejection_2f_db, f_uv, f2_0_uv, f2_90_uv, f_expected_uv, amplitude_pa
 
-The psi bench refuses a sample, printing rejection_db as 0 and a flag, when
-its signal-only V_A - V_B lies more than 20% from the sizing's prediction,
-when bg_error_pct exceeds 1%, or when a sweep leaves 0.15 V to VDD - 0.15 V.
-The MiM corners alone move V_A - V_B by -8.8% to +14.8%, so 20% is the least
-bound that passes a healthy pixel at every corner. Both the psi and the
-harmonic decks run with reltol at 1e-4: at 1e-3 two of the 20 samples read a
-bg_error_pct of 1.19 and 1.35%, which 1e-4 brought to 0.0008%.
+Every transient bench also guards the op-amp's compensation node yz. After
+each run it measures the least and the greatest level of yz (v(xdut.xop.yz),
+or v(xdut.yz) on the op-amp's toggle bench) and of vdd, and stops the deck
+with an error when yz leaves -0.5 V to VDD + 0.5 V or either vector is
+missing. The least and greatest levels over all runs are printed as yz_low_v
+and yz_high_v. yz is labelled in the op-amp's layout, so the extracted netlist
+keeps the name. The kit's xhigh_po body resistance turns negative beyond about
+233 V across it, and a solver step that throws yz that far runs away
+(section 7).
 
-The figures below are from ``signoff run signoff/gmci_pixel.toml -j 2`` at
-commit 9da4d9f, on the schematic. Every row is met there, and each waits for
-the pixel's layout to be signed off after extraction.
+5.1 Ramp
+--------
+
+Node in is driven from current sources with Cdet and without Rd, because node
+in rises by the whole input charge over C1 + Cdet + Cp during a ramp. With a
+50 Mohm detector the earlier bench lost 7.9 nA of its 10 nA ramp through Rd.
+
+The ramp current flows in steps of 10 nA, 50 ns edges and an on time of
+0.31 us for the reference, one step every 0.91 us. The output is read at the
+end of each 0.6 us pause, which the tran's output step puts on the linearised
+grid, and is written with the electrons eta x 10 nA x 0.31 us x k / q of the
+first k steps. A continuous ramp counted the op-amp's lag behind a moving
+output, about 63 ns at ss_cold, as nonlinearity. The figure followed the test
+current (0.72% at 20 nA against 0.31% at 10 nA, tt), and the table below
+shows it against the stepped ramp (gmci.spice.run on the committed bench of
+commit 5da2d2f, with and without its Rd line, and on the stepped bench at
+commit 50a821b, schematic).
+
+.. list-table:: Ramp bench, capacity (e) and INL (%)
+   :header-rows: 1
+
+   * - ramp
+     - tt
+     - ss_cold
+     - ff_cold
+   * - continuous, with Rd
+     - 2.416e6, 0.31
+     - 2.745e6, 0.49
+     - 2.745e6, 0.44
+   * - continuous, without Rd
+     - 2.453e6, 0.38
+     - 2.777e6, 0.55
+     - 2.777e6, 0.51
+   * - stepped, without Rd
+     - 2.494e6, 0.0016
+     - 2.804e6, 0.0024
+     - 2.804e6, 0.0018
+
+The on time is chosen so that the longer ramp takes at most 400 steps. The
+down ramp takes the steps that carry vref + 0.25 V on C2 at the high MiM
+corner (C2 x 1.15 with the least eta), 234 for the reference. The up ramp
+takes its count from the run's own supply, (VDD - vref + 0.25 V) over the
+same step, 299 to 389. Each ramp ends 0.25 V beyond its rail and no further,
+because an output held at the ground rail while steps go on takes ten times
+the time points of the ramp itself (7,000 against 730 per 20 us at tt with
+abstol at 1e-15). With abstol at 1e-13 a run takes 8 to 15 s on one thread. A
+sized C2 of any value gets ramps that cross its whole swing.
+
+5.2 Harmonic
+------------
+
+The sine's amplitude is set by the bench from the sizing, so that the f
+response is a quarter of the predicted one-sided swing whatever the case's
+signal, and the 100 uV floor lies more than 60 dB below it. A sine that starts
+at phase 0 with the first tau1 collects the imaginary part of the base gain
+of equation 2.32 of the GMCI thesis, 2 (1 + cos 0.1 pi) / w a cycle for the
+reference (1.2% below the window's magnitude), so the amplitude is 202.08 pA
+and the expected f response 150.8 mV. The same amplitude is used at f and at
+2f in both phases. The sine rides on an offset of its own amplitude, as a
+photocurrent does, and that offset is a background which the dark sweep does
+not hold. The maximum step is tau / 200.
+
+5.3 PSI
+-------
+
+The psi bench runs with chgtol at 1e-17 and trtol at 1, with reltol at 1e-4
+and a maximum step of tau / 100 (section 6). It refuses a sample, printing
+rejection_db as 0 and a flag, when its signal-only V_A - V_B lies more than
+20% from the sizing's prediction, when bg_error_pct exceeds 1%, or when a
+sweep leaves 0.15 V to VDD - 0.15 V. The MiM corners alone move V_A - V_B by
+-8.8% to +14.8%, so 20% is the least bound that passes a healthy pixel at
+every corner.
+
+After sweep A with background it prints what the background leaves across
+the switches in the last cycle: n3 against vref at the end of tau1, where S2
+carries the input current, and in against vref at the ends of tau2 and tau4,
+where S1 does.
+
+6 Numerics of the transient benches
+===================================
+
+Each transient bench keeps its numerics only where a run at ten times tighter
+settings moves its figures by less than 1 dB (figures in dB) or a fifth of
+their margin, whichever is larger, at tt and at the bench's worst corner.
+studies/convergence.py takes the run decks that ``signoff run`` leaves under
+build/signoff/gmci_pixel/spec, runs each as it is and with reltol, abstol,
+vntol and chgtol divided by ten (from ngspice's defaults where a deck leaves
+them out) and every tran's maximum step divided by ten, and prints the table
+(``make convergence``). The bench settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - reltol
+     - maximum step
+     - other options
+   * - psi
+     - 1e-4
+     - tau / 100 (0.5 us)
+     - chgtol 1e-17, trtol 1
+   * - harmonic
+     - 1e-4
+     - tau / 200 (0.25 us)
+     -
+   * - eta
+     - 1e-5
+     - 50 ns
+     - abstol 1e-15, noopiter, gminsteps 0
+   * - ramp
+     - 1e-5
+     - 100 ns
+     - abstol 1e-13, noopiter, gminsteps 0
+   * - supply
+     - default
+     - 0.5 us
+     -
+   * - startup
+     - 1e-4
+     - 0.2 us (1 us for the 10 ms ramp)
+     -
+   * - toggle
+     - 1e-5
+     - 50 ns
+     - vntol 1e-9, abstol 1e-15
+
+The eta and ramp benches start their operating point from source stepping
+(noopiter with gminsteps 0). With gmin stepping, ``make pvt`` at commit
+50a821b found an operating point of the eta bench at ff, 1.62 V, -40 C with
+yz at 8e14 V, where the xhigh_po body resistance allows a second solution, and
+the transient stopped with a time step too small. Source stepping finds the
+pixel's own operating point there (yz at 0.54 V, eta 0.9067), and the figures
+at tt do not change (``signoff sim signoff/gmci_pixel_pvt.toml eta ramp
+--schematic`` at commit a92239c).
+
+The psi bench needed the most care. Its background error compares two
+differential outputs of about 87 mV that differ by a few microvolts, while
+ngspice's default chgtol of 1e-14 C is 17 mV on C2, and the error of each
+sweep changed with where the time points fell. The first row of the table
+below is from ``signoff run signoff/gmci_pixel.toml`` at commit 5da2d2f. The
+others are the psi decks that later runs of the same command wrote, with only
+the options and the maximum step changed, each run by ngspice alone in its
+run folder.
+
+.. list-table:: PSI bench, background error (%) and rejection (dB)
+   :header-rows: 1
+
+   * - settings
+     - tt
+     - ss_cold
+     - ff_cold
+     - tt sample 19
+   * - reltol 1e-4, 0.5 us (committed before)
+     - 0.053, 77.4
+     - 0.49, 53.7
+     -
+     -
+   * - reltol 1e-5, 0.25 us
+     - 0.12, 78.2
+     - 0.066, 53.2
+     -
+     - 1.17, 77.0 (refused)
+   * - reltol 1e-4, 0.25 us, chgtol 1e-17
+     - 0.043, 77.8
+     - 0.025, 53.3
+     - 0.33, 80.6
+     - 0.004, 78.9
+   * - reltol 1e-4, 0.5 us, chgtol 1e-17, trtol 1 (kept)
+     - 0.0037, 77.9
+     - 0.0031, 53.0
+     - 0.023, 81.5
+     - 0.0061, 79.3
+   * - reltol 1e-5, 25 ns, chgtol 1e-18, abstol 1e-13, vntol 1e-7
+     - 0.0035, 78.1
+     - 0.0073, 52.9
+     - 0.017, 82.6
+     - 0.0053, 79.4
+
+One mismatch sample (tt sample 19) read a background error of 1.17% at
+reltol 1e-5 and was refused, so the Monte Carlo row read 0 dB; at tighter
+settings it reads 0.005%. The Monte Carlo rows therefore run the same
+settings as the corners, and no looser deck is kept for them.
+
+The study's table is given below (``make convergence JOBS=7`` after
+``signoff run signoff/gmci_pixel.toml -j 7`` at commit 50a821b,
+schematic pixel, extracted op-amp for toggle). Every figure is kept, and the
+study took 350 s on seven cores.
+
+.. list-table:: Convergence study
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - figure
+     - as set
+     - ten times tighter
+     - allowed move
+     - verdict
+   * - psi
+     - tt
+     - rejection_db
+     - 77.88
+     - 78.11
+     - 7.62
+     - kept
+   * - psi
+     - tt
+     - bg_error_pct
+     - 0.003658
+     - 0.003658
+     - 0.199
+     - kept
+   * - psi
+     - ss_cold
+     - rejection_db
+     - 52.97
+     - 52.9
+     - 2.58
+     - kept
+   * - psi
+     - ss_cold
+     - bg_error_pct
+     - 0.003074
+     - 0.003844
+     - 0.199
+     - kept
+   * - psi
+     - ff_cold
+     - rejection_db
+     - 81.54
+     - 82.52
+     - 8.5
+     - kept
+   * - psi
+     - ff_cold
+     - bg_error_pct
+     - 0.02268
+     - 0.002931
+     - 0.199
+     - kept
+   * - psi
+     - tt_sample_19
+     - rejection_db
+     - 79.26
+     - 79.33
+     - 7.87
+     - kept
+   * - psi
+     - tt_sample_19
+     - bg_error_pct
+     - 0.006055
+     - 0.001714
+     - 0.2
+     - kept
+   * - eta
+     - tt
+     - eta
+     - 0.9067
+     - 0.9067
+     - 0.0113
+     - kept
+   * - eta
+     - ss_hot
+     - eta
+     - 0.8955
+     - 0.8956
+     - 0.00911
+     - kept
+   * - ramp
+     - tt
+     - capacity_e
+     - 2.494e+06
+     - 2.494e+06
+     - 2.99e+05
+     - kept
+   * - ramp
+     - tt
+     - inl_pct
+     - 0.00157
+     - 0.0002597
+     - 0.0999
+     - kept
+   * - ramp
+     - ss_hot
+     - capacity_e
+     - 2.204e+06
+     - 2.204e+06
+     - 2.41e+05
+     - kept
+   * - ramp
+     - ss_hot
+     - inl_pct
+     - 0.0008659
+     - 0.0001848
+     - 0.1
+     - kept
+   * - ramp
+     - ss_cold
+     - capacity_e
+     - 2.804e+06
+     - 2.804e+06
+     - 3.61e+05
+     - kept
+   * - ramp
+     - ss_cold
+     - inl_pct
+     - 0.002366
+     - 0.002744
+     - 0.0995
+     - kept
+   * - harmonic
+     - tt
+     - rejection_2f_db
+     - 62.02
+     - 62.17
+     - 6.43
+     - kept
+   * - harmonic
+     - ss_cold
+     - rejection_2f_db
+     - 43.41
+     - 43.23
+     - 2.65
+     - kept
+   * - supply
+     - tt
+     - idd_ua
+     - 4.242
+     - 4.243
+     - 1.55
+     - kept
+   * - supply
+     - ss_hot
+     - idd_ua
+     - 6.466
+     - 6.466
+     - 1.11
+     - kept
+   * - startup
+     - tt
+     - startup_us
+     - 10.23
+     - 10.27
+     - 17.9
+     - kept
+   * - startup
+     - ss_cold
+     - startup_us
+     - 13.12
+     - 13.25
+     - 17.4
+     - kept
+   * - toggle
+     - tt
+     - charge_pair_fc
+     - -0.06144
+     - -0.06258
+     - 0.0125
+     - kept
+   * - toggle
+     - tt
+     - settle_rise_us
+     - 0.1527
+     - 0.1344
+     - 0.473
+     - kept
+   * - toggle
+     - tt
+     - settle_fall_us
+     - 0.1972
+     - 0.1994
+     - 0.46
+     - kept
+   * - toggle
+     - ff_hot
+     - charge_pair_fc
+     - -0.08641
+     - -0.0866
+     - 0.00768
+     - kept
+   * - toggle
+     - ff_hot
+     - settle_rise_us
+     - 0.08405
+     - 0.08367
+     - 0.483
+     - kept
+   * - toggle
+     - ff_hot
+     - settle_fall_us
+     - 0.1886
+     - 0.1782
+     - 0.464
+     - kept
+   * - toggle
+     - ss_cold
+     - charge_pair_fc
+     - -0.04021
+     - -0.04029
+     - 0.0169
+     - kept
+   * - toggle
+     - ss_cold
+     - settle_rise_us
+     - 0.1951
+     - 0.185
+     - 0.463
+     - kept
+   * - toggle
+     - ss_cold
+     - settle_fall_us
+     - 0.3229
+     - 0.2763
+     - 0.445
+     - kept
+
+7 Results
+=========
+
+The figures below are from ``signoff run signoff/gmci_pixel.toml -j 7`` at
+commit 50a821b, on the schematic. Every row is met there, and each
+waits for the pixel's layout to be signed off after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -368,56 +789,115 @@ the pixel's layout to be signed off after extraction.
      - rejection (dB)
      - bg error (%)
      - 2f below f (dB)
+     - idd (uA)
+     - start-up (us)
    * - tt
      - 0.907
-     - 2.42e6
-     - 0.31
-     - 77.4
-     - 0.05
-     - 43.7
+     - 2.494e6
+     - 0.0016
+     - 77.9
+     - 0.0037
+     - 62.0
+     - 4.24
+     - 10.23
    * - ss_cold
      - 0.916
-     - 2.75e6
-     - 0.49
-     - 53.7
-     - 0.49
-     - 42.7
+     - 2.804e6
+     - 0.0024
+     - 53.0
+     - 0.0031
+     - 43.4
+     - 3.04
+     - 13.12
    * - ss_hot
      - 0.896
-     - 2.11e6
-     - 0.23
-     - 80.5
-     - 0.04
-     - 44.6
+     - 2.204e6
+     - 0.0009
+     - 81.0
+     - 0.0064
+     - 64.7
+     - 6.47
+     - 10.19
    * - ff_hot
      - 0.896
-     - 2.11e6
-     - 0.23
-     - 79.1
-     - 0.15
-     - 44.7
+     - 2.204e6
+     - 0.0017
+     - 79.5
+     - 0.0064
+     - 63.6
+     - 6.16
+     - 10.14
    * - ff_cold
      - 0.916
-     - 2.75e6
-     - 0.45
-     - 79.7
-     - 0.47
-     - 32.1
+     - 2.804e6
+     - 0.0018
+     - 81.5
+     - 0.023
+     - 61.6
+     - 2.85
+     - 10.28
 
-Over 20 mismatch samples at tt the rejection reads 75.9 to 83.0 dB and no
+Over 20 mismatch samples at tt the rejection reads 76.8 to 80.7 dB and no
 sample is refused. The side below the reset level has less room at every
-corner.
+corner, with a swing of 0.673 to 0.676 V.
+
+The drops that the background of 1 nA leaves across the switches, from the
+same runs, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - n3, end of tau1 (uV)
+     - in, end of tau2 (uV)
+     - in, end of tau4 (uV)
+     - common-mode change (uV)
+   * - tt
+     - 5.7
+     - 6.3
+     - 6.3
+     - 1116
+   * - ss_cold
+     - 58.1
+     - 89.8
+     - 63.5
+     - -17543
+   * - ss_hot
+     - 21.2
+     - 23.6
+     - 23.6
+     - 878
+   * - ff_hot
+     - 3.5
+     - 3.9
+     - 3.9
+     - 1034
+   * - ff_cold
+     - 2.5
+     - 2.8
+     - 2.7
+     - 657
 
 Three figures need care.
-- The rejection at ss_cold, 53.7 dB, is set by the op-amp's bandwidth and not
-  its DC gain. During the ramp of tau3 vm sits about 92 uV off, which costs
-  about 0.23 mV a cycle. The sizing's per-cycle model holds only the DC gain
-  and predicts 83.4 dB.
-- The INL at ss_cold, 0.488%, is mostly the op-amp's lag of about 63 ns at
-  the start of the 10 nA ramp. Leaving out the first 0.5 us, tt reads
-  0.064%, and a 20 nA ramp reads 0.72% at tt, so the figure grows with the
-  ramp current.
-- At ff_cold the 2f responses read -94 and -338 uV at reltol 1e-4 and 6.4
-  and 17.9 uV at 1e-3, and the other corners sit at the 100 uV floor. The
-  32.1 dB may be numerical, and a study with a smaller step or reltol is
-  open.
+
+- The rejection at ss_cold, 53.0 dB, is set by the switches and not by the
+  op-amp. At ss, 1.62 V and -40 C the 0.5/0.15 um switches at vref = 0.68 V
+  leave node in 90 uV above vref at the end of tau2, still settling through
+  S1 and S3, and n3 58 uV above vref at the end of tau1, against 3 to 6 uV at
+  tt. The background then moves the common mode by -17.5 mV over a sweep,
+  against +1.1 mV at tt. With tau2 doubled to 5 us (f = 19.05 kHz) and
+  nothing else changed, the same deck reads 74.7 dB at ss_cold and in sits
+  63 uV above vref at the end of tau2 (gmci.spice.run on the rendered bench,
+  schematic, commit 50a821b). The earlier reading of this figure as the
+  op-amp's tracking of the tau3 ramp was wrong. The sizing's per-cycle model
+  holds neither the drops nor the dump's settling and predicts 83.4 dB.
+- The 2f figure at ss_cold, 43.4 dB, comes from the same weak rejection. The
+  sine's offset of 202 pA is a background that the dark sweep does not hold:
+  with the 2f sine at phase 0 replaced by its offset alone, the response reads
+  -868 uV against -921 uV with the sine. At the other corners the 2f
+  responses stay within 12 to 122 uV of a 138 to 173 mV f response, 61.6 to
+  64.7 dB. The earlier 32.1 dB at ff_cold came from the bench's 0.5 us step and
+  its small amplitude, and ff_cold now reads 61.6 dB.
+- The start-up reads 10.1 to 13.1 us at these corners, and its reltol of 1e-4
+  also cures the one corner of the full set that read the whole 210 us
+  (doc/ptat.rst, section 3.5).

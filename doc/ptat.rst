@@ -287,18 +287,28 @@ the 10 us ramp).
 ----------------
 
 ``make pvt`` at commit 8ad4cfe ran the start-up bench on the schematic at the
-33 corners of the full set (doc/pvt/table.md). 32 corners read 10.1 to
-24.7 us, the worst at ss, 1.62 V, -40 C with res and cap low. One corner,
-ff, 1.98 V, -40 C, read the full 210 us of the 10 us ramp, which is a miss.
+33 corners of the full set. 32 corners read 10.1 to 24.7 us, the worst at ss,
+1.62 V, -40 C with res and cap low. One corner, ff, 1.98 V, -40 C, read the
+full 210 us of the 10 us ramp.
 
-In that run ngspice reported a vdd current of -1.1 mA, flowing back into the
-supply, for the whole 200 us after the ramp, with every node at its
-forced-start level and the op-amp's m6 at 1.46 mA while its bias is 0.38 uA,
-which breaks Kirchhoff's current law at the op-amp's nodes. The same deck
-reads 10.14 us when ngspice runs without ``set ng_nomodcheck`` or without
-``set ngbehavior=hsa`` in its start-up file, and 10.27 us with the project's
-own runner (gmci.spice.run). The sign-off command writes both settings into
-the start-up file of its runs. The miss is therefore taken to be the
-simulator's, but it stays listed (signoff/pending, pvt:characterisation)
-until a run that sign-off accepts shows the corner met.
+The PTAT was not the cause. A rerun of that deck at the same corner, in
+sign-off's start-up file and with the levels at the end of the 10 us ramp
+printed, shows the PTAT at its forced-start level (pg 0.887 V, ib 0.621 V,
+as in the forced-start operating point) and the op-amp far from it, with out
+at 2.60 V and y at -1.15 V. The compensation node yz had run away to 1.0 MV,
+far past the 233 V beyond which the kit's xhigh_po body resistance turns
+negative, and the plan's review traces the start to one trap step that put
+532 V on yz. The vdd current of -1.1 mA and the 1.46 mA once read as m6's
+were the current of rz into cc, which 0.29 pF rising by 1 MV in about 200 us
+also gives (1.47 mA). The earlier reading, a run that breaks Kirchhoff's law,
+is withdrawn.
+
+The start-up bench now runs at reltol 1e-4, and every transient bench stops
+a run in which yz leaves -0.5 V to VDD + 0.5 V (doc/pixel.rst, section 5).
+The same deck at reltol 1e-4 reads 10.23 us at ff, 1.98 V, -40 C with yz
+between 0 and 0.91 V, and the old deck now stops with "yz reached ... 1.00E+06
+V" (both run by ngspice in a copy of sign-off's run folder, commit 698f9ad).
+``make pvt`` at commit 50a821b reads 10.14 to 24.53 us at the 33 corners,
+the worst still at ss, 1.62 V, -40 C with res and cap low, and 10.23 us at
+ff, 1.98 V, -40 C (doc/pvt/table.md).
 

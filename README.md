@@ -14,17 +14,18 @@ A user can do the following today.
 | `gmci case new` | a detector and background case, checked field by field before it is written |
 | `gmci size CASE` | the sizes of every device, vref and the predicted figures in design/NAME/sizing.toml, or a refusal that names the limiting field |
 | `gmci netlist`, `benches`, `layout` | the three cells' netlists, the benches and the op-amp's layout under build/NAME |
-| `gmci prove CASE` | the case's eta, PSI gain and one-sided swing predicted against its benches on the schematic at tt, within 10%, and its 2f output at least 30 dB below f |
+| `gmci prove CASE` | the case's eta, PSI gain, one-sided swing and f response predicted against its benches on the schematic at tt, within 10%, and its 2f output at least 30 dB below f |
 | `gmci windows CASE` | the transmission window of a case as a PNG, and its responses at f, 2f and 3f |
 | `gmci_opamp` | sign-off through DRC, LVS and extraction, with the benches loopgain, offset and toggle |
-| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples |
+| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples; every transient bench stops a run in which the op-amp's node yz leaves -0.5 V to VDD + 0.5 V |
+| `make convergence` | each transient bench at tt and at its worst corner against ten times tighter numerics, on the run decks of the last sign-off (doc/pixel.rst, section 6) |
 | `make pvt` | the benches over the full PVT set, outside CI |
 
 The parts below are not built yet. Each stands in signoff/pending, which CI prints.
 
 | part | rows in signoff/pending |
 |---|---|
-| the one-sided swing of the fast_bright case in the proof | `sizing:proof_cases` |
+| the one-sided swing in the proof, which the sizing predicts about 11% short of the ramp bench in all three cases | `sizing:proof_cases` |
 | pixel and PTAT layouts, so the pixel's rows after extraction, and the pixel's benches over the full PVT set | the `gmci_pixel:spec:*` rows, `layout:*`, `pvt:*`, `stretch:*` |
 | views (symbol, LEF, Verilog-A) and the datasheet | `views:*` |
 | planted faults of the pixel, and a tail fault of the op-amp that no reduction of the tail catches yet | `faults:*`, `gmci_pixel:faults:*` |
@@ -40,7 +41,7 @@ Two commands are used on a fresh machine, from the repository's root.
 | `make` | installs the Python environment (.venv), builds the gm/ID tables under build/gmid and the reference case from design/reference/sizing.toml: netlists, benches and layout under build/reference |
 | `make test` | what CI runs, which is pytest and then `signoff run signoff/gmci_pixel.toml -j 2` |
 
-Other targets are `make tables`, `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, and `make pvt` for the full PVT set outside CI. `make pvt` writes its worst-case table to doc/pvt/table.md.
+Other targets are `make tables`, `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, `make pvt` for the full PVT set outside CI, and `make convergence` for the numerics study on the run decks that the last sign-off left under build/signoff. `make pvt` writes its worst-case table to doc/pvt/table.md.
 
 ## 3 Tools the project needs
 
@@ -52,7 +53,7 @@ The following tools are used. `.ci/run` installs make and patch when they are mi
 | ngspice 45 | simulation, one thread per run |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
 | SKY130 (sky130A) under `$PDK_ROOT` | models and rule decks |
-| Python 3.11 | the `gmci` package (numpy, scipy, jinja2, gdstk, matplotlib, pytest from PyPI) |
+| Python 3.11 or newer, with its venv and ensurepip modules | the `gmci` package (numpy, scipy, jinja2, gdstk, matplotlib, pytest from PyPI) |
 | make | the commands of section 2 |
 | patch | the sign-off's planted faults, which are patches applied with `patch -p1` |
 
@@ -60,7 +61,7 @@ PDK_ROOT must be set in the environment to the folder that holds sky130A. Neithe
 
 ## 4 Continuous integration
 
-CI runs `.ci/run` on a fresh clone. It first checks the tools that it cannot install and PDK_ROOT, and stops before anything is built, naming every one that is missing. It then installs make and patch if they are missing, prints signoff/pending and calls `make test`, whose first step creates the Python environment. CI installs the following, and nothing else.
+CI runs `.ci/run` on a fresh clone. It first checks the tools that it cannot install, Python 3.11 or newer with venv and ensurepip, ngspice 45 and PDK_ROOT, and stops before anything is built, naming every one that is missing or too old. It then installs make and patch if they are missing, prints signoff/pending and calls `make test`, whose first step creates the Python environment. CI installs the following, and nothing else.
 
 | installed | from | when |
 |---|---|---|
@@ -93,5 +94,6 @@ The repository is laid out by part.
 | design/reference | the sizing of the reference pixel |
 | benches | ngspice decks for sign-off, rendered for the reference case |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
-| doc | design notes of the op-amp and the sizing tool, design review, PVT table, CI budget |
+| doc | design notes of the op-amp, the PTAT, the pixel and the sizing tool, design review, PVT table, CI budget |
+| studies | the convergence study of the benches' numerics |
 | tests | pytest, with tests/cases (written here, among them the detector cases reference, fast_bright and slow_dim) and tests/faults (planted faults) |
