@@ -47,11 +47,9 @@ Rphi4 phi4s phi4 1k
 Rphich phichs phich 1k
 
 * gmin is lowered because the default of 1e-12 drains the floating node in.
-* The operating point starts from source stepping. The plain Newton start
-* meets a singular matrix in the op-amp, and gmin stepping at ff, 1.62 V and
-* -40 C ended with yz at 8e14 V, where the xhigh_po body resistance allows a
-* second solution, and the transient then failed.
-.option gmin=1e-15 noopiter gminsteps=0 reltol=1e-5 abstol=1e-15
+* noopiter starts the operating point from gmin stepping, because the plain
+* Newton start meets a singular matrix in the op-amp that gmci.spice rejects.
+.option gmin=1e-15 noopiter reltol=1e-5 abstol=1e-15
 
 .control
 {{- guard.start() }}
