@@ -472,7 +472,7 @@ A review ran the pixel's benches on the committed reference and on detector
 cases the project had not seen, and found places where a figure came from
 the bench or the solver rather than from the pixel. Its findings M2, M3, M7,
 20 and 23 concern the benches. The work on them found the further cases N1 to
-N6, and a reading of the tests found the gaps T1 to T7. Each is listed below
+N7, and a reading of the tests found the gaps T1 to T7. Each is listed below
 with the test or run that covers it. The figures are given in doc/pixel.rst,
 sections 5 to 7.
 
@@ -618,6 +618,19 @@ sections 5 to 7.
      - tests/test_proof.py, three strict expected failures with their
        figures.
      - open (sizing:proof_cases)
+   * - N7
+     - The nulling resistor's model allows a second operating point
+     - moderate
+     - At ff, 1.62 V, -40 C of the full set, gmin stepping ended the eta
+       bench's operating point with yz at 8e14 V, where the xhigh_po body
+       resistance turns negative, and the transient stopped. The corner has
+       no eta. Source stepping found the right point under sign-off but
+       failed under the project's own runner at tt.
+     - Open. A nulling resistor without that model region (high_po, as the
+       PTAT uses, or a MOS resistor) removes the second solution; the guard
+       makes such a run fail rather than pass.
+     - make pvt's eta row at ff_1v62_m40.
+     - open (pvt:characterisation)
    * - T1
      - psi refusals were tested only for quit 1
      - minor

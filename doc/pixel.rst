@@ -464,11 +464,11 @@ them out) and every tran's maximum step divided by ten, and prints the table
    * - eta
      - 1e-5
      - 50 ns
-     - abstol 1e-15, noopiter, gminsteps 0
+     - abstol 1e-15, noopiter
    * - ramp
      - 1e-5
      - 100 ns
-     - abstol 1e-13, noopiter, gminsteps 0
+     - abstol 1e-13, noopiter
    * - supply
      - default
      - 0.5 us
@@ -482,14 +482,14 @@ them out) and every tran's maximum step divided by ten, and prints the table
      - 50 ns
      - vntol 1e-9, abstol 1e-15
 
-The eta and ramp benches start their operating point from source stepping
-(noopiter with gminsteps 0). With gmin stepping, ``make pvt`` at commit
-50a821b found an operating point of the eta bench at ff, 1.62 V, -40 C with
-yz at 8e14 V, where the xhigh_po body resistance allows a second solution, and
-the transient stopped with a time step too small. Source stepping finds the
-pixel's own operating point there (yz at 0.54 V, eta 0.9067), and the figures
-at tt do not change (``signoff sim signoff/gmci_pixel_pvt.toml eta ramp
---schematic`` at commit a92239c).
+The eta and ramp benches start their operating point from gmin stepping
+(noopiter). ``make pvt`` at commit 50a821b found an operating point of the eta
+bench at ff, 1.62 V, -40 C with yz at 8e14 V, where the xhigh_po body
+resistance allows a second solution, and the transient stopped with a time
+step too small, so that corner has no eta. Source stepping (gminsteps 0) found
+the pixel's own operating point there (yz at 0.54 V, eta 0.9067) under the
+sign-off's runs, but failed under the project's own runner with KLU at tt, and
+it was taken back. The corner is a listed miss of the PVT set.
 
 The psi bench needed the most care. Its background error compares two
 differential outputs of about 87 mV that differ by a few microvolts, while
