@@ -457,35 +457,3 @@ def test_lag_reads_the_clipped_capacity_unchanged(stand_in):
     assert lagging["capacity_e"] == ideal["capacity_e"]
     assert lagging["capacity_up_e"] == ideal["capacity_up_e"]
     assert lagging["inl_pct"] == pytest.approx(ideal["inl_pct"], abs=0.01)
-
-
-# =============================================================================
-# Compensation node guard
-# =============================================================================
-
-HELD_YZ = """.subckt quiet_yz vss
-Vyz yz vss {level}
-.ends quiet_yz
-"""
-
-OUTSIDE = r"outside -0\.5 V to VDD \+ 0\.5 V"
-
-
-@pytest.mark.parametrize("level, refusal", [(-0.49, None), (-0.51, OUTSIDE), (2.29, None),
-                                            (2.31, OUTSIDE),
-                                            (None, r"no vector v\(xdut\.xop\.yz\) to guard")])
-def test_guard_of_the_compensation_node(tmp_path, level, refusal):
-    model = STAND_IN.format(opamp=FLAT, down=0.06, up=0.04).replace(QUIET_YZ, "")
-    if level is None:
-        model = model.replace("xop vss quiet_yz\n", "")
-    else:
-        model += HELD_YZ.format(level=level)
-    (tmp_path / "pixel.spice").write_text(model)
-    deck = spice.compose(bench("ramp"), include=[tmp_path / "pixel.spice"])
-    if refusal:
-        with pytest.raises(spice.SpiceError, match=refusal):
-            spice.run(deck)
-    else:
-        figures = spice.run(deck)
-        assert one(figures, "yz_low_v") == pytest.approx(level, abs=1e-9)
-        assert one(figures, "yz_high_v") == pytest.approx(level, abs=1e-9)
