@@ -557,7 +557,7 @@ sections 5 to 7.
        two drops. The design fix is the sizing's (plan, section 2.8).
      - psi bench's drop figures at the five corners; tau2 doubled at ss_cold
        reads 74.7 dB.
-     - words corrected; the design fix is open (sizing)
+     - words corrected; the design fix is in section 7
    * - N1
      - The ramp's INL measured the op-amp's lag
      - serious
@@ -688,3 +688,147 @@ sections 5 to 7.
        ngspice 45, before it builds, and names what is missing.
      - tests/test_ci.py
      - covered
+
+
+7 Findings on the sizing at the slow corner
+===========================================
+
+The same review found that the proof at tt hid a corner failure (M1), and a
+fresh reader of the changed plan added findings 21, 22 and 24. The work on
+them found the further cases S1 to S7. Each is listed below with the test or
+run that covers it. The figures are from ``signoff run
+signoff/gmci_pixel.toml`` on the schematic and from tests/test_proof.py, as
+given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
+
+.. list-table:: Findings on the sizing at the slow corner
+   :header-rows: 1
+   :widths: 4 12 9 27 25 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The proof at tt hid a corner failure
+     - serious
+     - A 6 nA, 40 kHz case with C2 pinned at 1.1 pF proved at tt and read
+       39.4 dB at ss_cold. The reference read 53.0 dB at ss_cold against
+       83.4 dB printed by the sizing, whose model held neither the switch
+       drops nor the dump's settling.
+     - The switch resistance is run in ngspice at each width, the rejection
+       is predicted by the per-phase network of gmci.cycles at every corner,
+       S1 to S3 grow until it reaches 50 dB (then the op-amp's current), and
+       ``gmci prove`` runs the psi bench at tt and ss_cold.
+     - tests/test_proof.py on the four committed cases at tt and ss_cold;
+       the row rejection_mc_ss_cold.
+     - covered. The reference reads 73.5 dB at ss_cold with 0.75 um
+       switches. The 6 nA case is refused naming timing.tau2_us, and with C2
+       pinned at 1.1 pF it is sized with 3 um switches and reads 54.2 dB at
+       ss_cold against 51.3 dB predicted.
+   * - 21
+     - The budget below reset had no room for wider switches
+     - serious
+     - The switches' net injection and the leakage on vm at 125 C had no
+       line in the room below the reset level.
+     - Both lines are in C2's room at the switch width tried, and C2 grows
+       to hold them.
+     - the ramp's capacity at ss_hot; test_c2_from_the_one_sided_well_by_hand
+       (tests/test_sizing.py); the sizing's need_below_v.
+     - covered. C2 is 0.604 pF (0.588 before), the leakage 17.4 pA, and the
+       capacity 2.26e6 electrons at ss_hot.
+   * - 22
+     - The rejection refusal named the background
+     - serious
+     - In the linear regime the drops' error and N_b both scale with the
+       background, and the 6 nA case has 1 us dead times.
+     - The refusal names timing.tau2_us with the width and current reached,
+       and background.current_na only where the dump's first rate of change
+       exceeds the op-amp's slew rate.
+     - test_bright_dead_time_case_is_refused_naming_tau2 and the refusals at
+       49.99 and 39.99 dB (tests/test_sizing.py).
+     - covered
+   * - 24
+     - A two-sided 3 dB agreement on rejection cannot be met
+     - moderate
+     - At tt the figure is the difference of two opposing terms.
+     - The proof's check is one-sided: the bench at most 3 dB below the
+       prediction. The model is held to a behavioural ngspice run of the
+       switch table.
+     - tests/test_proof.py (limits at 3 dB and 40 dB, both corners);
+       tests/test_cycles.py (behavioural run, hand calculation of the step).
+     - covered. The bench reads 0.1 to 9.0 dB above the prediction on the
+       four cases, never below. The behavioural run reads 72.9 dB at 70 dB
+       of gain, 1.1 dB under the 74 dB that the plan quoted (S7).
+   * - S1
+     - The switch resistance came from the wrong device
+     - serious
+     - The 2 um tables scaled to 0.5 um give 28 kohm at ss_cold, and the
+       lone device is 57.6 kohm, because narrow devices are far weaker.
+     - ngspice runs of each candidate width against the source level
+       (gmci.operating).
+     - test_switch_resistance_against_a_dc_run_of_the_switch_alone
+       (tests/test_sizing.py).
+     - covered
+   * - S2
+     - A weak switch under mismatch failed the slow corner
+     - serious
+     - With 0.5 um switches, 20 samples at ss_cold read 30.3 to 74.5 dB and
+       three were under 40 dB. In sample 15 S1 nearly stopped conducting and
+       node in ended tau2 30 mV above vref.
+     - The sizing also holds the rejection at 40 dB with S1, S2, S3 or all
+       three at exp(mean + 3.5 sigma) of log R from 64 mismatch instances.
+     - rejection_mc_ss_cold (20 samples); the weak-switch refusal at
+       39.99 dB (tests/test_sizing.py).
+     - met on the schematic, 42.8 to 97.7 dB, predicted 43.8 dB for the
+       weak case. A study at 1, 2 and 4 um read 51.7, 67.1 and 71.4 dB for
+       the least sample.
+   * - S3
+     - The layout drew only multiples of four pair fingers
+     - serious
+     - A sizing with two pair fingers failed DRC (via.2) and LVS, because
+       half of each device in a row of odd fingers swaps its source and
+       drain ends.
+     - The generator refuses a finger count that is not a multiple of four,
+       and the sizing offers 4 and 8 fingers.
+     - tests/test_layout.py. An 8-finger pair passed DRC and LVS under
+       ``signoff run --only drc,lvs``.
+     - covered
+   * - S4
+     - The op-amp's AC run lost its operating point at 125 C
+     - moderate
+     - DC feedback through 1e12 ohm let inn's junction leakage pull the
+       output to the rail at ss_hot.
+     - DC feedback through 1 GH.
+     - the sizing of the committed cases, whose responses are finite at the
+       five corners.
+     - covered
+   * - S5
+     - The 20-sample row at ss_cold cannot gate yet
+     - moderate
+     - Until the pixel is laid out a binding row fails on its missing
+       extracted netlist, and the locked list of open items has no row for
+       it.
+     - The row is printed and gates nothing until the layout lands
+       (signoff/gmci_pixel.toml). The proof's psi at ss_cold gates the
+       nominal figure in CI.
+     - rejection_mc_ss_cold in the report.
+     - open until the pixel layout
+   * - S6
+     - The 2f figure at ff_hot fell
+     - moderate
+     - With 0.75 um switches the harmonic row reads 49.0 dB at ff_hot against
+       63.6 dB with 0.5 um, from a phase-0 2f response of -611 uV.
+     - None yet. The row is met with 19 dB of margin.
+     - harmonic row at ff_hot; the convergence study at ff_hot.
+     - met, cause open
+   * - S7
+     - The behavioural figure of the plan was not reproduced
+     - minor
+     - A behavioural run of the switch table at 70 dB of gain reads 72.9 dB,
+       and the model 72.9 dB, against the 74 dB quoted.
+     - None. The model holds the project's own behavioural run within 1 dB.
+     - test_behavioural_run (tests/test_cycles.py).
+     - listed

@@ -160,15 +160,58 @@ so 1e6 electrons take 0.40 V.
 2.2 Switches
 ------------
 
-S1, S2 and S3 are 0.5/0.15 um. S4 is 0.42/0.5 um, because at the least width
-a 0.15 um channel conducts poorly at vref at ss and -40 C, and the longer
-channel conducts as well as S3 with a smaller drain junction on vm. Each
-device carries the diffusion areas and perimeters of the op-amp's devices
-(w x 0.145 um2 and w + 0.29 um).
+S1, S2 and S3 are sized by the tool for the rejection at the slow corner
+(doc/sizing.rst, section 5.4), 0.75/0.15 um in the reference. S4 is
+0.42/0.5 um, because at the least width a 0.15 um channel conducts poorly at
+vref at ss and -40 C, and the longer channel conducts as well as S3 with a
+smaller drain junction on vm. Each device carries the diffusion areas and
+perimeters of the op-amp's devices (w x 0.145 um2 and w + 0.29 um).
+
+The sizing's own runs (gmci.operating, 1 mV across the device, gate at VDD,
+source at 0.68 V, body at 0 V) give the resistances below. The 0.5/0.15 um
+figure at ss_cold, 57.6 kohm, is also what the drops of the earlier psi
+bench imply (58 uV for eta x 1.1 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.5 um (kohm)
+     - 0.75 um (kohm)
+     - 1.0 um (kohm)
+     - 2.0 um (kohm)
+   * - tt
+     - 5.70
+     - 3.40
+     - 2.42
+     - 1.08
+   * - ss_cold
+     - 57.6
+     - 23.3
+     - 17.0
+     - 5.67
+   * - ss_hot
+     - 21.6
+     - 11.6
+     - 8.34
+     - 3.38
+   * - ff_hot
+     - 3.55
+     - 2.16
+     - 1.57
+     - 0.74
+   * - ff_cold
+     - 2.50
+     - 1.44
+     - 1.01
+     - 0.49
+
+The older figures below were taken at 0.65 V and are kept for the leakage
+that follows.
 
 The on-resistance was taken from ngspice operating points of the lone device
 with its gate at VDD and its terminals at 0.65 and 0.655 V, gmin 1e-15, at
-commit fff07f0. It is listed below.
+commit fff07f0.
 
 .. list-table::
    :header-rows: 1

@@ -507,10 +507,10 @@ case field that limits it, and nothing is written.
 1. C1 is set for eta = 0.87 at the low MiM corner, which leaves 0.02 over the
    0.85 row for Cp (60 fF, an estimate until the pixel is laid out). C1 is
    drawn as the fewest square units of at most 30 um a side.
-2. The highest vref on a 10 mV grid is found at which S1 and S2 in series
-   still reset C1 to 0.1% within tau4, checked 50 mV above vref at every
-   corner, with each switch's source at vref.
-3. The op-amp is chosen among 864 candidates: pair of 2 to 8 fingers of 4 um
+2. The highest vref on a 10 mV grid is found at which the widest S1 and S2
+   in series still reset C1 to 0.1% within tau4, checked 50 mV above vref at
+   every corner, with each switch's source at vref.
+3. The op-amp is chosen among 432 candidates: pair of 4 or 8 fingers of 4 um
    at L = 0.5, 1 or 2 um, PMOS units of 2 um at L = 0.5, 1 or 2 um, NMOS
    mirrors at L = 1, 2 or 4 um, a sink of 2 or 4 units with the second stage
    at twice that (so y sits at the load's level), and a bias current of 0.25
@@ -526,25 +526,35 @@ case field that limits it, and nothing is written.
    times the highest GBW. These two ratios are those of the first op-amp.
 4. vref is the least on the grid that keeps the tail 50 mV above its Vdsat
    at every corner.
-5. The leakage that vm draws at the 125 C corners is run in ngspice: the
-   sized op-amp at unity gain with the drains of S3 and S4 on vm.
-6. C2 is set by the room below the reset level, vref - 0.15 V, at the low
+5. S1, S2 and S3 take the narrowest of 0.5, 0.75, 1, 1.5, 2, 3 and 4 um
+   (L = 0.15 um) whose predicted rejection (section 5.4) reaches 50 dB at
+   every corner and 40 dB with a weak switch under mismatch, and which
+   resets C1 in tau4. Where none does, the op-amp's bias current steps up
+   within the supply bound, and a case that still misses is refused naming
+   timing.tau2_us with the width and current reached (and
+   background.current_na as well where the dump slews). Steps 6 and 7 are
+   repeated for each width.
+6. The leakage that vm draws at the 125 C corners is run in ngspice: the
+   sized op-amp at unity gain with the drains of S3 (at its width) and S4 on
+   vm.
+7. C2 is set by the room below the reset level, vref - 0.15 V, at the low
    MiM corner. It holds the 1e6-electron well, the leakage over one sweep,
-   0.125 fC per chopper toggle pair, and, in proportion to C1/C2, m times
+   0.125 fC per chopper toggle pair, the net turn-off charge of S2 and S3
+   (0.06 fC per cycle at 0.5 um, in proportion to the width), and, in
+   proportion to C1/C2, m times
    the non-reversing offset (3.5 sigma plus the mean) and one step of the
    reversing offset at 3.5 sigma. A background that flows out of node in adds
    its zigzag on this side.
-7. Above the reset level the well, the leakage, the reversing step and, for a
+8. Above the reset level the well, the leakage, the reversing step and, for a
    background into node in, the zigzag eta I_b tau1 / C2 must fit below
    VDD - 0.15 V at 1.62 V. A case past it is refused naming
    background.current_na and timing.tau1_us.
-8. C1, C2 and Cc must fit in 2,800 um2 of MiM (refused naming
+9. C1, C2 and Cc must fit in 2,800 um2 of MiM (refused naming
    detector.cdet_pf), the dump must settle to 0.1% in tau2 with the feedback
-   factor C2/(C1 + C2) at the least GBW (timing.tau2_us), the supply current
-   must stay within 5.5 uA at tt and 12 uA at every corner with the PTAT
-   spread of the high_po resistor (override.ibias_ua), and the per-cycle
-   model's rejection at the least gain must reach 40 dB.
-9. The PTAT keeps the devices of doc/ptat.rst, and its resistor is set to
+   factor C2/(C1 + C2) at the least GBW (timing.tau2_us), and the supply
+   current must stay within 5.5 uA at tt and 12 uA at every corner with the
+   PTAT spread of the high_po resistor (override.ibias_ua).
+10. The PTAT keeps the devices of doc/ptat.rst, and its resistor is set to
    dVbe / ibias, with dVbe of the PNP pair read from the model at 0.5 uA and
    27 C (56.25 mV).
 
@@ -680,20 +690,88 @@ pole-zero pair, and it reads high: 93.6 deg least for the reference, against
 extraction, which the estimate did not show, so the tool keeps the ratios of
 the first op-amp.
 
+5.4 Switches and the rejection at the slow corner
+-------------------------------------------------
+
+The background flows through a closed switch in every phase. At ss, 1.62 V
+and -40 C a 0.5/0.15 um switch with its source at 0.68 V is 57.6 kohm, not
+the 28 kohm that the 2 um tables give when scaled to its width, so the
+switch resistance is run in ngspice at each candidate width
+(gmci.operating): a DC sweep of the source level with the gate at VDD and
+the body at vss, so the body effect at vref is included. A second run per
+corner and vref puts 64 instances of each width in the corner's mismatch
+section (seed 1), and a weak switch is taken as exp(mean + 3 sigma) of
+log R. At ss_cold and 0.68 V that is 480 kohm at 0.5 um, 77 kohm at 0.75 um
+and 47.5 kohm at 1 um.
+
+The rejection is predicted by gmci.cycles, a linear network of the pixel
+solved phase by phase with the matrix exponential: node in with Cdet, Cp and
+Rd to the detector bias, C1 to n3, C2 from vm to out, S1 to S4 as
+resistors, and the op-amp as a single pole with the DC gain and the
+unity-gain frequency of the sized op-amp. These two are read at each corner
+from an ngspice AC run of its netlist, open loop with DC feedback through
+1 GH, at the corner's PTAT current, where the loop falls as 1/f (30 to
+300 kHz). The phases follow the psi bench, with 0.2 us gaps, a square signal
+in tau1 or tau3, and the bench's definition of the rejection and its floor.
+The model therefore carries the drops that the background leaves across S2
+at the end of tau1 and across S1 at the ends of tau2 and tau4, and the
+dump's settling through S1, S3 and the op-amp.
+
+With every phase settled the drops cancel, except for the per-cycle step
+-(C1/C2) eta (1 - eta) I (R2 - R3), because the drop I R1 stands at the end
+of both tau2 and tau4. What is left at the slow corner is the dump that has
+not settled when S1 opens: node in still sits above its drop and n3 below
+vm. In the linear regime this error and N_b both scale with the background,
+so the rejection does not depend on it, and the dead time is the case's
+lever.
+
+The model was checked as follows (tests/test_cycles.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - model
+     - second figure
+   * - per-cycle step, only S2 at 57.6 kohm, 1 nA
+     - -19.79 uV
+     - -19.88 uV by hand
+   * - per-cycle step, only S3 at 57.6 kohm
+     - +19.98 uV
+     - +19.88 uV by hand
+   * - behavioural ngspice run, 100 ohm switches, 70 dB, 100 MHz
+     - 72.93 dB
+     - 72.91 dB
+   * - behavioural ngspice run, 57.6 kohm, 82.2 dB, 2.53 MHz, high MiM
+     - 54.09 dB
+     - 54.17 dB
+
+The behavioural run at 70 dB reads 72.9 dB, not the 74 dB quoted for the
+plan's behavioural run, whose sizes are not recorded. The leading term
+20 log10(4 A0 C2 / (eta C1)) of section 4.2 gives 72.6 dB for the same
+sizes.
+
 6 Proof
 =======
 
 ``gmci prove CASE`` sizes the case in a temporary folder, renders its three
 cells and its eta, psi, ramp and harmonic benches there, runs them on the
-schematic at tt (two ngspice runs at once), and prints each prediction
-against its simulation. It exits with status 1 when a pair differs by more
-than 10%, or when the harmonic bench puts the 2f output less than 30 dB below
-the f output, and nothing under design/ or build/ is touched. The f and 2f
+schematic at tt and the psi bench again at ss_cold with that corner's
+passives (two ngspice runs at once), and prints each prediction against its
+simulation. It exits with status 1 when a pair differs by more than 10%, when
+the harmonic bench puts the 2f output less than 30 dB below the f output, or
+when the rejection at either corner is under 40 dB or more than 3 dB below
+its prediction. A prediction may be pessimistic by any amount, because at tt
+the figure is the difference of two opposing terms (design review,
+finding 24). Nothing under design/ or build/ is touched. The f and 2f
 responses of a 16-cycle sweep are also predicted from the transmission window
 (GMCI thesis, equations 2.29 and 2.36) and printed.
 
-The table below is from tests/test_proof.py at commit 0111b09 (the same runs
-as ``gmci prove``).
+The table below is from ``gmci prove`` on each case, on the tree of commit
+COMMIT_A. bright_6na_c2 is the 6 nA, 40 kHz case of the review (1 us dead
+times) with C2 pinned at 1.1 pF. Without the pin (bright_6na) it is refused
+naming timing.tau2_us: with 4 um switches and 0.5 uA of bias, the most that
+the supply bound allows, it reaches 38.1 dB at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -702,36 +780,53 @@ as ``gmci prove``).
      - reference
      - fast_bright
      - slow_dim
+     - bright_6na_c2
+   * - S1 to S3 (um)
+     - 0.75
+     - 0.75
+     - 0.75
+     - 3.0
    * - eta, predicted / simulated
      - 0.884 / 0.907
      - 0.883 / 0.914
      - 0.883 / 0.894
+     - 0.884 / 0.906
    * - PSI gain (uV/e), predicted / simulated
-     - 0.477 / 0.487
-     - 0.485 / 0.497
-     - 0.455 / 0.460
+     - 0.464 / 0.474
+     - 0.454 / 0.464
+     - 0.450 / 0.455
+     - 0.256 / 0.262
    * - swing below reset (V), predicted / simulated
-     - 0.603 / 0.655
-     - 0.613 / 0.237 (miss)
-     - 0.603 / 0.659
-   * - f response of 16 cycles, window (mV)
-     - 15.1
-     - 18.9
-     - 14.5
+     - 0.603 / 0.673 (miss)
+     - 0.603 / 0.673 (miss)
+     - 0.603 / 0.671 (miss)
+     - 0.603 / 0.674 (miss)
    * - 2f below f, harmonic bench (dB)
-     - 43.7
-     - 45.5
-     - 43.2
+     - 62.1
+     - 63.8
+     - 63.6
+     - 53.1
+   * - rejection at tt (dB), predicted / simulated
+     - 75.45 / 77.91
+     - 69.97 / 72.75
+     - 78.62 / 78.73
+     - 69.14 / 78.19
+   * - rejection at ss_cold (dB), predicted / simulated
+     - 72.58 / 73.32
+     - 71.60 / 75.44
+     - 70.13 / 72.34
+     - 51.29 / 54.18
+
+The bench reads 0.1 to 9.0 dB above the prediction, never below it, so the
+model errs on the safe side by up to 3.8 dB at ss_cold. The most pessimistic
+figure, 9.0 dB for bright_6na_c2 at tt, comes with 3 um switches, where the
+op-amp's single-pole model is all that limits the dump.
 
 The predicted swing reaches the sink's Vdsat from the tables, while the
-sizing keeps 0.15 V from the rail as its design room. fast_bright misses on
-the swing. Its detector has Rd = 0.2 Gohm, and over a full scale node in
-rises by about 0.13 V, so the leakage changes by 0.66 nA, 6.6% of the 10 nA
-ramp against the 1% that the fix of finding 15 allows, and the ramp bends
-early. A ramp current scaled to keep the change under
-1% (67 nA) was tried, and the output's bump at the start of the ramp then
-broke the bench's 0.5% fit, so the bench keeps 10 nA and the case is a
-listed miss (signoff/pending, sizing:proof_cases).
+sizing keeps 0.15 V from the rail as its design room, and the stepped ramp
+reads 11 to 12% more on every case. The swing is a listed miss
+(signoff/pending, sizing:proof_cases), to be predicted from a DC sweep of
+the sized op-amp's output.
 
 The slow case's psi bench also runs at ss, 1.62 V, 125 C with res and cap
 low (design review, section 3, case 2), where the leakage on vm is largest.

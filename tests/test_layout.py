@@ -8,6 +8,7 @@ import gdstk
 import pytest
 
 from gmci import design
+from gmci import sizing as sizing_module
 from gmci.layout import opamp
 from gmci.layout.primitives import LAYER, TEXT
 from runs import reference
@@ -83,7 +84,7 @@ def test_mim_lies_over_no_diffusion(layout):
     assert not gdstk.boolean(shapes(top, "capm"), shapes(top, "diff"), "and")
 
 
-@pytest.mark.parametrize("change", [{"m": 3}, {"w": 3.0}])
+@pytest.mark.parametrize("change", [{"m": 3}, {"m": 2}, {"m": 6}, {"w": 3.0}])
 def test_pair_that_cannot_cross_is_refused(change):
     sizing = reference()
     sizing["opamp"]["m2"] = dataclasses.replace(sizing["opamp"]["m2"], **change)
@@ -91,3 +92,14 @@ def test_pair_that_cannot_cross_is_refused(change):
         sizing["opamp"]["m1"] = dataclasses.replace(sizing["opamp"]["m1"], **change)
     with pytest.raises(design.SizingError, match="opamp.m"):
         opamp.draw(sizing)
+
+
+def test_eight_fingers_cross():
+    sizing = reference()
+    for name in ("m1", "m2"):
+        sizing["opamp"][name] = dataclasses.replace(sizing["opamp"][name], m=8)
+    assert opamp.draw(sizing) is not None
+
+
+def test_sizing_offers_only_pairs_that_cross():
+    assert all(fingers % 4 == 0 for fingers in sizing_module.PAIR_FINGERS)

@@ -138,7 +138,7 @@ def test_wrong_wiring_is_named(old, new, fault):
 
 @pytest.mark.parametrize("old, new", [
     ("Xs1 in phi1", "Ms1 in phi1"),
-    ("w=0.5 l=0.15", "w=0.5 l 0.15"),
+    ("l=0.15", "l 0.15"),
     ("Xs3 n3", "Xs2 n3"),
     (".ends gmci_pixel", "* end"),
 ])

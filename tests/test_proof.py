@@ -48,6 +48,27 @@ def test_one_missed_pair_misses_the_proof():
     assert proof.Proof("case", pairs[::-1], 1e-3, 0.0, 40.0).met is False
 
 
+@pytest.mark.parametrize("predicted, simulated, met", [
+    (50.0, 47.01, True), (50.0, 46.99, False),      # 3 dB below the prediction
+    (41.0, 40.01, True), (41.0, 39.99, False),      # the 40 dB row
+    (40.5, 70.0, True),                             # a pessimistic prediction holds
+    (60.0, float("nan"), False), (float("nan"), 60.0, False)])
+def test_rejection_just_inside_and_past_its_limits(predicted, simulated, met):
+    assert proof.Rejection("ss_cold", predicted, simulated).met is met
+
+
+@pytest.mark.parametrize("tt, slow", [(60.0, 45.0), (45.0, 60.0)])
+def test_a_rejection_missed_at_either_corner_misses_the_proof(tt, slow):
+    # 45 dB read against a 50 dB prediction is 5 dB short
+    rejections = (proof.Rejection("tt", 50.0, tt), proof.Rejection("ss_cold", 50.0, slow))
+    result = proof.Proof("case", (proof.Pair("eta", 1.0, 1.0, ""),), 1e-3, 0.0, 40.0, rejections)
+    assert not result.met
+    report = result.report().splitlines()
+    missed = "tt" if tt < slow else "ss_cold"
+    assert [line.split()[1] for line in report if line.endswith("MISS")] == [f"{missed}"]
+    assert any("-5.00dB  MISS" in line for line in report)
+
+
 @pytest.mark.parametrize("amplitude", [20e-12, -20e-12])
 def test_window_response_by_hand(amplitude):
     # 16 cycles of the reference: a sine from phase 0 at the start of tau1
@@ -65,11 +86,11 @@ def test_window_response_by_hand(amplitude):
 
 
 def test_harmonic_amplitude_is_a_quarter_of_the_swing():
-    # reference: 0.25 x 0.603231 V x 0.588245 pF / (0.883572 x 0.49683 ms)
-    # = 202.08 pA, whose f response is 0.15081 V
+    # reference: 0.25 x 0.603231 V x 0.604129 pF / (0.883572 x 0.49683 ms)
+    # = 207.54 pA, whose f response is 0.15081 V
     sized = design.load_sizing(design.sizing_path("reference"))
     amplitude = netlist.harmonic_amplitude(sized["case"], sized["predicted"])
-    assert amplitude == pytest.approx(202.08e-12, rel=1e-4)
+    assert amplitude == pytest.approx(207.54e-12, rel=1e-4)
     predicted = sized["predicted"]
     f_response, _ = proof.window_responses(cases.load_case("reference"), predicted["eta"],
                                            predicted["c2_pf"] * 1e-12, amplitude)
@@ -142,7 +163,7 @@ def test_prove_exits_on_the_verdict(monkeypatch, capsys, result, status):
 
 
 # =============================================================================
-# The three cases at tt, and the slow case's PSI bench at 125 C
+# The committed cases at tt and ss_cold, and the slow case's PSI bench at 125 C
 # =============================================================================
 
 def swing_miss(predicted, simulated):
@@ -157,9 +178,10 @@ def swing_miss(predicted, simulated):
                f"more and {error:.1%} off, past the proof's 10%")
 
 
-CASES = [pytest.param("reference", marks=swing_miss(0.60323, 0.67557)),
-         pytest.param("fast_bright", marks=swing_miss(0.61323, 0.68433)),
-         pytest.param("slow_dim", marks=swing_miss(0.60323, 0.67139))]
+CASES = [pytest.param("reference", marks=swing_miss(0.60323, 0.67276)),
+         pytest.param("fast_bright", marks=swing_miss(0.60323, 0.67325)),
+         pytest.param("slow_dim", marks=swing_miss(0.60323, 0.67124)),
+         pytest.param("bright_6na_c2", marks=swing_miss(0.60323, 0.67384))]
 
 
 @pytest.fixture(scope="module")
@@ -181,7 +203,7 @@ def test_proof_of_a_committed_case(name, proved):
     assert result.met, result.report()
 
 
-@pytest.mark.parametrize("name", ["reference", "fast_bright", "slow_dim"])
+@pytest.mark.parametrize("name", ["reference", "fast_bright", "slow_dim", "bright_6na_c2"])
 def test_proof_of_a_committed_case_but_its_swing(name, proved):
     # every figure but the listed swing holds, so a second miss is not hidden
     result = proved(name)
@@ -189,11 +211,14 @@ def test_proof_of_a_committed_case_but_its_swing(name, proved):
     assert len(others) == len(result.pairs) - 1
     assert all(pair.met for pair in others), result.report()
     assert result.harmonic_met, result.report()
+    assert [rejection.corner for rejection in result.rejections] == ["tt", "ss_cold"]
+    assert all(rejection.met for rejection in result.rejections), result.report()
 
 
 def test_slow_case_psi_at_125_c(tech):
     # design review, section 3, case 2: the slow case's PSI bench at ss, 1.62 V,
     # 125 C with the leakage on vm, within the output range and its gain
-    gain, low, high = proof.psi_at(cases.load_case("slow_dim"), "ss_hot", tech)
+    gain, low, high, _ = proof.psi_at(cases.load_case("slow_dim"), "ss_hot", tech)
     assert gain.met, gain
     assert 0.15 <= low and high <= 1.62 - 0.15
+

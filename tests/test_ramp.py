@@ -27,8 +27,8 @@ RAMP       = 10e-9          # A
 ON         = 0.31e-6        # s of current in each step
 PERIOD     = 0.91e-6        # s, a step and its pause
 START      = 27.3e-6        # s, the first read, at 30 periods
-STEPS_DOWN = 234
-STEPS_UP   = 344            # at 1.8 V
+STEPS_DOWN = 240
+STEPS_UP   = 353            # at 1.8 V
 
 
 # =============================================================================
@@ -292,25 +292,25 @@ def test_rows_are_read_after_each_pause():
 
 
 def test_step_counts_reach_just_past_the_rails():
-    # One step moves C2 at its high MiM corner by 3.1 fC / 777.50 fF =
-    # 3.9871 mV. Down: 0.93 V / 3.9871 mV = 233.25, so 234 steps. Up at
-    # 1.62, 1.8 and 1.98 V: 298.46, 343.61 and 388.75, so 299, 344 and 389.
+    # One step moves C2 at its high MiM corner by 3.1 fC / 798.50 fF =
+    # 3.8823 mV. Down: 0.93 V / 3.8823 mV = 239.55, so 240 steps. Up at
+    # 1.62, 1.8 and 1.98 V: 306.52, 352.88 and 399.25, so 307, 353 and 400.
     text = bench("ramp")
     step_v = RAMP * ON / least_c2()
-    assert least_c2() == pytest.approx(777.50e-15, rel=1e-4)
-    assert step_v == pytest.approx(3.9871e-3, rel=1e-4)
+    assert least_c2() == pytest.approx(798.50e-15, rel=1e-4)
+    assert step_v == pytest.approx(3.8823e-3, rel=1e-4)
     assert (STEPS_DOWN - 1) * step_v < 0.68 + 0.25 <= STEPS_DOWN * step_v
     assert re.search(rf"^set steps_down = {STEPS_DOWN}$", text, re.M)
 
     match = re.search(r"^let steps = ceil\(\(v\(vdd\)\[0\] - 0\.68 \+ 0\.25\)/(\S+)\)$", text, re.M)
     assert match and float(match.group(1)) == pytest.approx(step_v, rel=1e-5)
     up = {vdd: math.ceil((vdd - 0.68 + 0.25) / float(match.group(1))) for vdd in (1.62, 1.8, 1.98)}
-    assert up == {1.62: 299, 1.8: STEPS_UP, 1.98: 389}
+    assert up == {1.62: 307, 1.8: STEPS_UP, 1.98: 400}
     assert re.search(r"^let stop = 2\.73e-05 \+ steps\*9\.1e-07 \+ 2\.5e-08$", text, re.M)
 
     # 0.31 us is the least hundredth that keeps the longest ramp within 400
-    # steps; 0.30 us would need 402
-    assert math.ceil(1.55 / (RAMP * 0.30e-6 / least_c2())) == 402
+    # steps; 0.30 us would need 413
+    assert math.ceil(1.55 / (RAMP * 0.30e-6 / least_c2())) == 413
     assert up[1.98] <= 400
 
 
@@ -378,7 +378,7 @@ def test_hand_figures_of_the_stand_in():
     # eta = 1 / (1 + 0.1 + 0.2) = 0.76923. A step of 10 nA x 0.31 us puts
     # 14883.6 electrons on C2 and moves d by 4.7692 mV. b = 0.06 / V gives
     # p = 2.8615e-4 and k = 102, b = 0.04 / V gives p = 1.9077e-4 and k = 153,
-    # both within the 234 rows down and 344 up. The full scale ends at row
+    # both within the 240 rows down and 353 up. The full scale ends at row
     # 68 (1e6 / 14883.6 = 67.19), where the 0.06 side reads
     # 100 p 67 / (6 (1 - 68 p)) = 0.32588%.
     assert ROW_E == pytest.approx(14883.6, rel=1e-5)
@@ -442,7 +442,7 @@ def test_lag_is_settled_before_each_read(stand_in):
 @pytest.mark.parametrize("name", ["linear", "lag_linear"])
 def test_lag_leaves_the_linear_fit_alone(stand_in, name):
     # With no clip, each side holds to the end of its ramp, so the
-    # capacity is the 234 rows down and the swing 234 x 4.7692 mV = 1.1160 V.
+    # capacity is the 240 rows down and the swing 240 x 4.7692 mV = 1.1446 V.
     figures, found, _ = stand_in[name]
     assert found["capacity_down_e"] == pytest.approx(STEPS_DOWN * ROW_E, rel=1e-4)
     assert found["capacity_up_e"] == pytest.approx(STEPS_UP * ROW_E, rel=1e-4)

@@ -2,12 +2,14 @@
 # test_sizing.py  sizing of the pixel from a case
 # =============================================================================
 
+import dataclasses
 import hashlib
 import math
+import re
 
 import pytest
 
-from gmci import cases, design, gmid, netlist, passives, sizing, spice
+from gmci import cases, design, gmid, netlist, operating, passives, sizing, spice
 from gmci.cli import main as gmci
 
 CHARGE = 1.602176634e-19
@@ -61,11 +63,15 @@ def test_c2_from_the_one_sided_well_by_hand(reference, tech):
     #   the well             1e6 x 1.602e-19 C          = 160.2 fC
     #   the leakage on vm    I_leak x 64 x 50 us
     #   the chopper          32 pairs x 0.125 fC         =   4.0 fC
+    #   S2 and S3 turning off  64 x 0.06 fC x 0.75 / 0.5 =   5.76 fC at 0.75 um
     # and, in proportion to C1 / C2, the pumped offsets
     #   64 x (residual + 0.04 mV) + 3.5 x sigma of the reversing offset.
     case, opamp, pixel = reference
     figures = pixel.figures
-    charge = 1e6 * CHARGE + figures["leakage_pa_hot"] * 1e-12 * 64 * 50e-6 + 32 * 0.125e-15
+    injection = 64 * 0.06e-15 * pixel.switch_width / 0.5
+    assert pixel.switch_width == 0.75 and injection == pytest.approx(5.76e-15)
+    charge = (1e6 * CHARGE + figures["leakage_pa_hot"] * 1e-12 * 64 * 50e-6 + 32 * 0.125e-15
+              + injection)
     pumped = 64 * (figures["residual_mv_3p5sigma"] + 0.04) * 1e-3 \
         + 3.5 * figures["reversing_sigma_mv"] * 1e-3
     room = figures["vref_v"] - 0.15
@@ -145,9 +151,128 @@ def test_vref_keeps_the_tail_and_the_switches(reference, tech):
     case, opamp, pixel = reference
     vref = pixel.figures["vref_v"]
     assert vref >= opamp.vref_needed - 1e-9
-    worst = max(sizing._switch_resistance(tech, corner, vref + sizing.VREF_MARGIN)
+    worst = max(sizing._switch_resistance(tech, corner, pixel.switch_width, vref)
                 for corner in tech.corners)
     assert sizing.SETTLE_TAUS * 2 * worst * pixel.c1 <= case.tau4
+
+
+# =============================================================================
+# Switches and the rejection at the slow corner
+# =============================================================================
+
+def test_switch_resistance_against_a_dc_run_of_the_switch_alone(tech):
+    # 1 mV across a 1.0/0.15 um nfet with its source at 0.70 V, gate at 1.62 V,
+    # body at 0 V, at ss and -40 C
+    deck = "\n".join([
+        "one switch", "Vg g 0 1.62", "Vs s 0 0.70", "Vd d s 0.5m",
+        "Xs d g s 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29",
+        ".control", "op", "let r = 0.5m/(-i(Vd))", "echo \"r = $&r\"", ".endc", ".end"])
+    direct = spice.values(spice.run(spice.compose(deck, "ss", 1.62, -40.0)), "r")[0]
+    table = sizing._switch_resistance(tech, "ss_cold", 1.0, 0.70)
+    assert table == pytest.approx(direct, rel=0.01)
+    # the narrow device is far weaker than the 2 um tables scaled to its width
+    assert 15e3 < table < 40e3
+
+
+@pytest.mark.parametrize("width, vref", [(0.6, 0.70), (1.0, 0.95), (1.0, 0.35)])
+def test_switch_outside_its_table_fails(tech, width, vref):
+    with pytest.raises(ValueError, match="width|vref"):
+        sizing._switch_resistance(tech, "tt", width, vref)
+
+
+def test_weak_switch_is_weaker_and_narrows_with_width(tech):
+    settings = tech.corners["ss_cold"]
+    weak = [operating.weak_switch_resistance(settings, width, 0.70)
+            for width in operating.SWITCH_WIDTHS]
+    typical = [sizing._switch_resistance(tech, "ss_cold", width, 0.70)
+               for width in operating.SWITCH_WIDTHS]
+    assert all(w > t for w, t in zip(weak, typical))
+    spread = [w / t for w, t in zip(weak, typical)]
+    assert spread[0] > spread[-1]
+
+
+def test_reference_rejection_at_every_corner(reference):
+    case, opamp, pixel = reference
+    figures = pixel.figures
+    corners = [key for key in figures if key.startswith("rejection_db_")
+               and key != "rejection_db_weak_switch"]
+    assert len(corners) == 5
+    assert figures["rejection_db"] == min(figures[key] for key in corners)
+    assert figures["rejection_db"] >= sizing.REJECTION_DESIGN
+    assert figures["rejection_db_weak_switch"] >= sizing.REJECTION_ROW
+    assert figures["rejection_corner"] == "ss_cold"
+
+
+def fake_rejections(values, weak=80.0):
+    """A stand-in for the per-phase model: rejections by corner from a width."""
+    def rejections(case, tech, timing, c1_sizes, caps, width, vref, responses, cp):
+        nominal = {corner: stand_in(values(width).get(corner, 80.0)) for corner in tech.corners}
+        spread = {corner: stand_in(weak) for corner in tech.corners}
+        return nominal, spread
+    return rejections
+
+
+def stand_in(db):
+    rejection = sizing.theory.Rejection(db, 1.0, 1.0, 1.0, 1.0, False)
+    return sizing.cycles.Result(rejection, sizing.cycles.Drops(0.0, 0.0, 0.0, 0.0), 0.0)
+
+
+@pytest.mark.parametrize("worst, other", [("ss_cold", "tt"), ("tt", "ss_cold")])
+def test_switches_grow_until_the_least_corner_reaches_50_db(monkeypatch, tech, worst, other):
+    # 49.99 dB at the worst corner below 1.5 um, 50.01 dB from there on
+    def values(width):
+        return {worst: 50.01 if width >= 1.5 else 49.99, other: 70.0}
+    monkeypatch.setattr(sizing, "_rejections", fake_rejections(values))
+    opamp, pixel = sizing.size(cases.load_case("reference"), tech)
+    assert pixel.switch_width == 1.5
+    assert pixel.figures["rejection_corner"] == worst
+    assert pixel.figures["rejection_db"] == 50.01
+
+
+@pytest.mark.parametrize("weak, width", [(40.01, 0.5), (39.99, None)])
+def test_weak_switch_just_inside_and_past_40_db(monkeypatch, tech, weak, width):
+    monkeypatch.setattr(sizing, "_rejections", fake_rejections(lambda width: {}, weak))
+    case = cases.load_case("reference")
+    if width is None:
+        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: .* 39\.99 dB with a "
+                                                     r"weak switch .* 4\.0 um wide"):
+            sizing.size(case, tech)
+    else:
+        assert sizing.size(case, tech)[1].switch_width == width
+
+
+def test_bright_dead_time_case_is_refused_naming_tau2(tech):
+    # 6 nA at 40 kHz with 1 us dead times: the dump has 0.8 us after the gap
+    with pytest.raises(design.SizingError) as refused:
+        sizing.size(cases.load_case("bright_6na"), tech)
+    message = str(refused.value)
+    assert message.startswith("timing.tau2_us: ")
+    assert "4.0 um wide" in message and "uA of op-amp bias" in message
+    # a linear dump leaves the background out of the refusal
+    assert "background" not in message
+    print(message)
+
+
+def test_slewing_dump_names_the_background_too(monkeypatch, tech):
+    monkeypatch.setattr(sizing, "_dump_slews", lambda *args: True)
+    with pytest.raises(design.SizingError, match=r"^timing\.tau2_us, background\.current_na: "):
+        sizing.size(cases.load_case("bright_6na"), tech)
+
+
+def test_dump_slews_just_past_the_slew_rate(reference, tech):
+    # The dump's first rate is the step I tau1 / C2 times 2 pi GBW C2 / (C1 + C2),
+    # and the op-amp slews at the least of its tail into Cc and its sink into
+    # the 0.5 pF load and C2, with the PTAT current of each corner.
+    case, opamp, pixel = reference
+    responses = {corner: (1e4, 2e6) for corner in tech.corners}
+    currents = [opamp.ibias * tech.ptat_factor(corner) for corner in tech.corners]
+    slew = min(min(current / opamp.cc, current * opamp.sink_units / (0.5e-12 + pixel.c2))
+               for current in currents)
+    threshold = slew * (pixel.c1 + pixel.c2) / (case.tau1 * 2 * math.pi * 2e6)
+    assert 5e-9 < threshold < 50e-9
+    for factor, slews in ((1.01, True), (0.99, False)):
+        bright = dataclasses.replace(case, background=threshold * factor)
+        assert sizing._dump_slews(bright, opamp, tech, pixel.c1, pixel.c2, responses) is slews
 
 
 # =============================================================================
@@ -175,12 +300,18 @@ def test_bright_case_is_refused_naming_background_or_tau1(tmp_path, tech):
 
 
 def test_short_dump_is_refused_naming_tau2(tmp_path, tech):
-    # the dump settles to 0.1% in about 1.5 us: 1.4 us is refused, 1.6 us is sized
+    # At 1.4 us, 2 um switches reach 50.7 dB at ss_cold, and C2 grown to 0.650 pF
+    # for their leakage settles the dump to 0.1% in 1.37 us. At 1.3 us the dump
+    # needs 1.31 us, and at 1.2 us even 4 um switches leave 48.8 dB.
+    for tau2, tau4, reason in (("1.2", "3.8", "the rejection reaches 48.8"),
+                               ("1.3", "3.7", "the dump settles to 0.1% in 1.31 us")):
+        case = variant(tmp_path, "short_dump", tau_us=["22.5", tau2, "22.5", tau4])
+        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: " + re.escape(reason)):
+            sizing.size(case, tech)
     case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.4", "22.5", "3.6"])
-    with pytest.raises(design.SizingError, match=r"timing\.tau2_us"):
-        sizing.size(case, tech)
-    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.6", "22.5", "3.4"])
-    assert sizing.size(case, tech)[1].figures["dump_settle_us"] <= 1.6
+    figures = sizing.size(case, tech)[1].figures
+    assert figures["dump_settle_us"] <= 1.4
+    assert figures["rejection_db"] >= sizing.REJECTION_DESIGN
 
 
 def test_refused_case_writes_nothing(tmp_path, monkeypatch, tech, capsys):

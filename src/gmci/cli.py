@@ -85,7 +85,7 @@ def main(argv=None):
     size.add_argument("case", help="case file, or a name in tests/cases")
     size.set_defaults(func=cmd_size)
 
-    proof = sub.add_parser("prove", help="hold a case's predictions to ngspice at tt")
+    proof = sub.add_parser("prove", help="hold a case's predictions to ngspice at tt and ss_cold")
     proof.add_argument("case", help="case file, or a name in tests/cases")
     proof.add_argument("--keep", help="folder to keep the runs in (default: a temporary one)")
     proof.set_defaults(func=cmd_prove)

@@ -15,9 +15,12 @@ from gmci.design import ROOT, SizingError, load_sizing
 
 TOLERANCE      = 0.10       # relative, predicted against simulated
 HARMONIC_ROW   = 30.0       # dB, 2f below f
+REJECTION_ROW  = 40.0       # dB at each corner of the proof
+REJECTION_SHORT = 3.0       # dB that the bench may read below the prediction
 HARMONIC_CYCLES = netlist.HARMONIC_CYCLES
 CORNER         = ("tt", 1.8, 27.0)
 BENCHES        = ("eta", "psi", "ramp", "harmonic")
+SLOW_CORNER    = "ss_cold"
 
 
 class ProofError(SizingError):
@@ -43,12 +46,31 @@ class Pair:
 
 
 @dataclass(frozen=True)
+class Rejection:
+    """Predicted and simulated rejection at one corner. The prediction may be
+    pessimistic, never more than REJECTION_SHORT optimistic."""
+    corner: str
+    predicted: float            # dB
+    simulated: float            # dB
+
+    @property
+    def short(self):
+        return self.predicted - self.simulated
+
+    @property
+    def met(self):
+        return (math.isfinite(self.predicted) and math.isfinite(self.simulated)
+                and self.simulated >= REJECTION_ROW and self.short <= REJECTION_SHORT)
+
+
+@dataclass(frozen=True)
 class Proof:
     case: str
     pairs: tuple
     harmonic_f: float           # V, predicted, in phase
     harmonic_2f: float          # V, predicted, the larger phase
     rejection_2f: float         # dB, simulated
+    rejections: tuple = ()
 
     @property
     def harmonic_met(self):
@@ -56,7 +78,8 @@ class Proof:
 
     @property
     def met(self):
-        return all(pair.met for pair in self.pairs) and self.harmonic_met
+        return (all(pair.met for pair in self.pairs) and self.harmonic_met
+                and all(rejection.met for rejection in self.rejections))
 
     def report(self):
         lines = [f"{'figure':28s} {'predicted':>12s} {'simulated':>12s} {'error':>8s}"]
@@ -69,6 +92,11 @@ class Proof:
         verdict = "" if self.harmonic_met else "  MISS"
         lines.append(f"{'2f below f, harmonic (dB)':28s} {'>= 30':>12s} "
                      f"{self.rejection_2f:12.4g}{verdict}")
+        for rejection in self.rejections:
+            verdict = "" if rejection.met else "  MISS"
+            lines.append(f"{'rejection, ' + rejection.corner + ' (dB)':28s} "
+                         f"{rejection.predicted:12.4g} {rejection.simulated:12.4g} "
+                         f"{-rejection.short:+7.2f}dB{verdict}")
         lines.append(f"proof of {self.case}: {'met' if self.met else 'MISSED'}")
         return "\n".join(lines)
 
@@ -118,8 +146,9 @@ def _render(case, opamp, pixel, tech, folder):
 
 
 def psi_at(case, corner, tech=None):
-    """The psi bench of a sized case at one sign-off corner: its PSI gain against
-    the prediction, and the output's least and greatest levels over the sweeps."""
+    """The psi bench of a sized case at one sign-off corner: its PSI gain and its
+    rejection against the predictions, and the output's least and greatest
+    levels over the sweeps."""
     tech = tech or sizing.technology()
     settings = tech.corners[corner]
     opamp, pixel = sizing.size(case, tech)
@@ -138,20 +167,28 @@ def psi_at(case, corner, tech=None):
              * nominal.capacitance(pixel.c2_side, pixel.c2_side, pixel.c2_units) / c2)
     gain = Pair("PSI gain", pixel.figures["psi_gain_uv_per_e"] * scale,
                 _figure(figures, "psi", "gain_uv_per_e"), "uV/e")
-    return gain, _figure(figures, "psi", "out_min_v"), _figure(figures, "psi", "out_max_v")
+    rejection = Rejection(corner, pixel.figures[f"rejection_db_{corner}"],
+                          _figure(figures, "psi", "rejection_measured_db"))
+    return (gain, _figure(figures, "psi", "out_min_v"), _figure(figures, "psi", "out_max_v"),
+            rejection)
 
 
 def prove(case, tech=None, keep=None):
     """Sizes a case in a temporary folder, runs its eta, psi, ramp and harmonic
-    benches on the schematic at tt, and holds the predictions to them."""
+    benches on the schematic at tt and its psi bench at the slow corner, and
+    holds the predictions to them."""
     tech = tech or sizing.technology()
     opamp, pixel = sizing.size(case, tech)
+    slow = tech.corners[SLOW_CORNER]
     with tempfile.TemporaryDirectory(prefix="gmci_proof_") as scratch:
         folder = Path(keep or scratch)
         folder.mkdir(parents=True, exist_ok=True)
         sized, header, cells = _render(case, opamp, pixel, tech, folder)
         decks = {name: spice.compose(netlist.render_bench(name, sized, header), *CORNER,
                                      include=cells) for name in BENCHES}
+        decks[f"psi_{SLOW_CORNER}"] = spice.compose(
+            netlist.render_bench("psi", sized, header), slow["process"], slow["vdd"],
+            slow["temp"], include=cells, res=slow["rescap"], cap=slow["rescap"])
 
         # at most two ngspice processes at once
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -171,5 +208,10 @@ def prove(case, tech=None, keep=None):
         Pair("f response, harmonic", f_response * 1e3,
              _figure(runs["harmonic"], "harmonic", "f_uv") * 1e-3, "mV"),
     )
+    rejections = (
+        Rejection("tt", figures["rejection_db_tt"], _figure(runs["psi"], "psi", "rejection_db")),
+        Rejection(SLOW_CORNER, figures[f"rejection_db_{SLOW_CORNER}"],
+                  _figure(runs[f"psi_{SLOW_CORNER}"], "psi", "rejection_db")),
+    )
     return Proof(case.name, pairs, f_response, f2_response,
-                 _figure(runs["harmonic"], "harmonic", "rejection_2f_db"))
+                 _figure(runs["harmonic"], "harmonic", "rejection_2f_db"), rejections)

@@ -7,7 +7,7 @@ import math
 import tomllib
 from dataclasses import dataclass, field
 
-from gmci import gmid, passives, spice, theory
+from gmci import cycles, gmid, operating, passives, theory
 from gmci.design import ROOT, Device, SizingError, sizing_path
 
 # =============================================================================
@@ -37,6 +37,8 @@ MIM_AREA       = 2800.0     # um2 of MiM for C1, C2 and Cc
 SUPPLY_TT      = 5.5e-6     # A at 27 C
 SUPPLY_MAX     = 12e-6      # A at every corner
 REJECTION_ROW  = 40.0       # dB
+REJECTION_DESIGN = 50.0     # dB at every corner, switch drops and dump settling included
+SWITCH_INJECTION = 0.06e-15 # C per cycle, net turn-off charge of S2 and S3 at 0.5 um
 VREF_MARGIN    = 0.05       # V above the pair's Vgs and the tail's Vdsat, and below
                             # the vref at which the switches stop resetting C1 in time
 PROVISIONAL_VREF = 0.65     # V, where the op-amp's candidates are first compared
@@ -49,7 +51,10 @@ TNOM           = 27.0
 PAIR_FINGER    = 4.0        # um
 PMOS_UNIT      = 2.0
 NMOS_UNIT      = 2.0
-PAIR_FINGERS   = (2, 4, 6, 8)
+# The layout's cross puts half of each pair device in each row, and a row of
+# odd fingers swaps its source and drain ends, so only multiples of four draw
+# clean (two fingers failed DRC and LVS).
+PAIR_FINGERS   = (4, 8)
 PAIR_LENGTHS   = (0.5, 1.0, 2.0)
 PMOS_LENGTHS   = (0.5, 1.0, 2.0)
 NMOS_LENGTHS   = (1.0, 2.0, 4.0)
@@ -57,7 +62,8 @@ SINK_UNITS     = (2, 4)
 BIAS_CURRENTS  = (0.25e-6, 0.5e-6, 0.75e-6, 1.0e-6)
 
 # Devices whose size is a layout choice rather than a sizing result
-SWITCH         = {"model": "nfet_01v8", "w": 0.5, "l": 0.15, "m": 1}
+SWITCH         = {"model": "nfet_01v8", "w": 0.5, "l": 0.15, "m": 1}     # chopper switches
+SWITCH_WIDTHS  = operating.SWITCH_WIDTHS    # um, candidates of S1, S2 and S3
 RESET          = {"model": "nfet_01v8", "w": 0.42, "l": 0.5, "m": 1}    # least leakage on vm
 MIM_SIDE       = 30.0       # um, largest side of one MiM unit
 INVERTER_P     = {"model": "pfet_01v8", "w": 1.0, "l": 0.15, "m": 1}
@@ -419,6 +425,7 @@ class Pixel:
     c2_side: float
     c2_units: int
     cc_side: float
+    switch_width: float         # um, S1, S2 and S3
     figures: dict
 
 
@@ -436,11 +443,11 @@ def _refuse(field, text):
 
 
 def _vref_ceiling(tech, c1, tau4):
-    """Highest vref on the grid at which S1 and S2 in series reset C1 in tau4,
-    checked VREF_MARGIN above it."""
+    """Highest vref on the grid at which the widest S1 and S2 in series reset C1
+    in tau4, checked VREF_MARGIN above it."""
     for step in range(80, 39, -1):
         vref = step / 100
-        worst = max(_switch_resistance(tech, corner, vref + VREF_MARGIN)
+        worst = max(_switch_resistance(tech, corner, SWITCH_WIDTHS[-1], vref + VREF_MARGIN)
                     for corner in tech.corners)
         if SETTLE_TAUS * 2 * worst * c1 <= tau4:
             return vref
@@ -448,42 +455,11 @@ def _vref_ceiling(tech, c1, tau4):
                               f"{tau4 * 1e6:.2f} us at any vref from 0.40 V")
 
 
-def _switch_resistance(tech, corner, vref):
-    """Closed switch with its source at vref, from the table at its least Vds."""
-    settings = tech.corners[corner]
-    table = tech.nfet[corner]
-    vds = gmid.VDS[0]
-    vgs = settings["vdd"] - vref
-    current = table.lookup("id_w", SWITCH["l"], vgs, vds, vref) * SWITCH["w"]
-    return vds / current
-
-
-def _leakage(opamp_netlist, tech, vref, ibias):
-    """Current that the op-amp's inverting input and the drains of S3 and S4 draw
-    from vm at the hot corners; C2 integrates it over a sweep."""
-    worst = 0.0
-    for corner, settings in tech.corners.items():
-        if settings["temp"] < 100:
-            continue
-        deck = "\n".join([
-            "vm leakage",
-            "Vdd vdd 0 {vdd}", f"Vref ref 0 {vref}", "Vch ch 0 0",
-            f"Bib vdd ib I = {ibias}*(temper+273.15)/({TNOM}+273.15)",
-            "Xop ref vm out ib ch vdd 0 gmci_opamp",
-            "Vfb out vm 0",
-            f"Xs3 vm 0 ref 0 sky130_fd_pr__nfet_01v8 w={SWITCH['w']} l={SWITCH['l']} "
-            f"ad={SWITCH['w'] * 0.145:.4g} as={SWITCH['w'] * 0.145:.4g} "
-            f"pd={SWITCH['w'] + 0.29:.4g} ps={SWITCH['w'] + 0.29:.4g}",
-            f"Xs4 vm 0 out 0 sky130_fd_pr__nfet_01v8 w={SWITCH['w']} l={SWITCH['l']} "
-            f"ad={SWITCH['w'] * 0.145:.4g} as={SWITCH['w'] * 0.145:.4g} "
-            f"pd={SWITCH['w'] + 0.29:.4g} ps={SWITCH['w'] + 0.29:.4g}",
-            ".option gmin=1e-15 reltol=1e-6 abstol=1e-16",
-            ".control", "op", "let leak = i(Vfb)", "echo \"leak = $&leak\"", ".endc", ".end"])
-        with_cell = deck.replace("Vfb out vm 0", "Vfb out vm 0\n" + opamp_netlist, 1)
-        figures = spice.run(spice.compose(with_cell, settings["process"], settings["vdd"],
-                                          settings["temp"]))
-        worst = max(worst, abs(spice.values(figures, "leak")[0]))
-    return worst
+def _switch_resistance(tech, corner, width, vref):
+    """Closed switch of a width with its source at vref, from an ngspice run at
+    that width, because the narrow devices are far weaker than the tables'
+    2 um device scaled down (57.6 against 28 kohm at ss_cold)."""
+    return operating.switch_resistance(tech.corners[corner], width, vref)
 
 
 # =============================================================================
@@ -534,12 +510,135 @@ def size(case, tech=None):
     if opamp is None or opamp.vref_needed > vref + 1e-9:
         _refuse("override.vref_v", f"the op-amp of the sizing misses its bounds at "
                                    f"vref = {vref:.2f} V")
-    figures = {}
+    timing = theory.Timing(case.tau1, case.tau2, case.tau3, case.tau4, case.m, case.n)
 
-    # C2 from the room below the reset level
+    # S1, S2 and S3 grow first, then the op-amp's current, until the rejection
+    # holds at every corner with C2 regrown for their leakage and injection
+    reached, reason, met = None, "", False
+    for current in [value for value in candidates if value >= opamp.ibias - 1e-15]:
+        trial = opamp if current == opamp.ibias else _opamp(opamp.candidate[:-1] + (current,),
+                                                            tech, vref)
+        if trial is None or trial.vref_needed > vref + 1e-9:
+            continue
+        if _supply(trial, tech)["tt"] > SUPPLY_TT:
+            break
+        responses = None
+        for width in SWITCH_WIDTHS:
+            reset = max(_switch_resistance(tech, corner, width, vref) for corner in tech.corners)
+            if SETTLE_TAUS * 2 * reset * c1 > case.tau4:
+                continue
+            try:
+                caps = _capacitors(case, tech, trial, width, (c1, c1_side, c1_units), eta_low,
+                                  vref)
+            except SizingError as error:
+                if reached is None:
+                    raise
+                reason = f", and wider switches stop at {error}"
+                break
+            if responses is None:
+                responses = _responses(trial, tech, vref, LOAD + caps["c2"])
+            found, weak = _rejections(case, tech, timing, (c1_side, c1_units), caps, width,
+                                      vref, responses, cp)
+            reached = (trial, width, caps, responses, found, weak)
+            met = (min(result.rejection.rejection_db for result in found.values())
+                   >= REJECTION_DESIGN
+                   and min(result.rejection.rejection_db for result in weak.values())
+                   >= REJECTION_ROW)
+            if met:
+                break
+        if reached is not None and reached[0] is trial and met:
+            break
+    if reached is None:
+        _refuse("timing.tau4_us", f"C1 = {c1 * 1e12:.2f} pF does not reset through S1 and S2 "
+                                  f"in {case.tau4 * 1e6:.2f} us at any width up to "
+                                  f"{SWITCH_WIDTHS[-1]} um")
+    opamp, width, caps, responses, found, weak = reached
+    least = min(found, key=lambda corner: found[corner].rejection.rejection_db)
+    weakest = min(weak, key=lambda corner: weak[corner].rejection.rejection_db)
+    if not met:
+        fields = "timing.tau2_us"
+        if _dump_slews(case, opamp, tech, c1, caps["c2"], responses):
+            fields += ", background.current_na"
+        _refuse(fields, f"the rejection reaches {found[least].rejection.rejection_db:.2f} dB at "
+                        f"{least} ({REJECTION_DESIGN:.0f} dB needed) and "
+                        f"{weak[weakest].rejection.rejection_db:.2f} dB with a weak switch at "
+                        f"{weakest} ({REJECTION_ROW:.0f} dB needed), with S1 to S3 {width} um "
+                        f"wide and {opamp.ibias * 1e6:.2f} uA of op-amp bias{reason}")
+    c2, c2_side, c2_units, c2_low = caps["c2"], caps["c2_side"], caps["c2_units"], caps["c2_low"]
+    leak, area, cc_side = caps["leak"], caps["area"], caps["cc_side"]
+    zigzag_charge = caps["zigzag_charge"]
+
+    # dump in tau2 by the op-amp's table GBW
+    gbw = min(opamp.gbw.values())
+    settle = SETTLE_TAUS * (c1 + c2) / (2 * math.pi * gbw * c2)
+    if settle > case.tau2:
+        _refuse("timing.tau2_us", f"the dump settles to 0.1% in {settle * 1e6:.2f} us")
+    switch = max(_switch_resistance(tech, corner, width, vref) for corner in tech.corners)
+
+    # supply with the PTAT spread
+    supply = _supply(opamp, tech)
+    if supply["tt"] > SUPPLY_TT or max(supply.values()) > SUPPLY_MAX:
+        _refuse("override.ibias_ua", f"supply {supply['tt'] * 1e6:.2f} uA at tt and "
+                                     f"{max(supply.values()) * 1e6:.2f} uA at worst")
+
+    # signal gain from the charge-balance model at the least gain
+    a0 = 10 ** (min(opamp.gain_db.values()) / 20)
+    model = theory.Pixel(c1, c2, case.cdet, cp, a0=a0, chopper=case.chopper)
+    rejection = theory.background_rejection(model, timing, case.signal or 1e-12,
+                                            case.background or 1e-12)
+
+    # the output swings down to the sink's Vdsat; the design keeps EDGE instead
+    swing = {corner: vref - tech.nfet[corner].at_density(
+                 "vdsat", opamp.ibias * tech.ptat_factor(corner) / NMOS_UNIT,
+                 opamp.nmos_length, 0.1)
+             for corner in tech.corners}
+
+    figures = {
+        "vref_v": vref, "eta": theory.injection_efficiency(c1, case.cdet, cp),
+        "eta_low_mim": eta_low, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+        "cc_pf": nominal.capacitance(cc_side, cc_side) * 1e12,
+        "gain_db_least": min(opamp.gain_db.values()),
+        "gbw_mhz_least": gbw / 1e6,
+        "phase_margin_deg_least": min(opamp.phase_margin.values()),
+        "psi_gain_uv_per_e": rejection.signal_gain * 1e6,
+        "psi_differential_mv": rejection.differential * 1e3,
+        "room_below_v": vref - EDGE, "swing_v": swing["tt"], "swing_v_least": min(swing.values()),
+        "well_e": c2 * swing["tt"] / theory.ELEMENTARY_CHARGE,
+        "well_e_least": c2_low * min(swing.values()) / theory.ELEMENTARY_CHARGE,
+        "zigzag_mv": zigzag_charge / c2 * 1e3,
+        "residual_mv_3p5sigma": opamp.residual * 1e3,
+        "reversing_sigma_mv": opamp.reversing_sigma * 1e3,
+        "leakage_pa_hot": leak * 1e12,
+        "need_below_v": caps["need_low"], "need_above_v": caps["need_high"],
+        "rejection_db": found[least].rejection.rejection_db, "rejection_corner": least,
+        "rejection_db_weak_switch": weak[weakest].rejection.rejection_db,
+        "weak_switch_corner": weakest,
+        "n3_tau1_drop_uv": found[least].drops.n3_tau1 * 1e6,
+        "in_tau2_drop_uv": found[least].drops.in_tau2 * 1e6,
+        "in_tau4_drop_uv": found[least].drops.in_tau4 * 1e6,
+        "switch_width_um": width, "dump_settle_us": settle * 1e6, "switch_kohm": switch / 1e3,
+        "mim_area_um2": area}
+    for corner in tech.corners:
+        figures[f"gain_db_{corner}"] = opamp.gain_db[corner]
+        figures[f"supply_ua_{corner}"] = supply[corner] * 1e6
+        figures[f"rejection_db_{corner}"] = found[corner].rejection.rejection_db
+        figures[f"opamp_gbw_mhz_{corner}"] = responses[corner][1] / 1e6
+    return opamp, Pixel(vref, c1, c2, c1_side, c1_units, c2_side, c2_units, cc_side, width,
+                        figures)
+
+
+def _capacitors(case, tech, opamp, width, c1_sizes, eta_low, vref):
+    """C2 for the room below the reset level with the leakage on vm at 125 C and
+    the switches' net injection at their width, then the room above and the MiM."""
+    low, nominal = tech.mim["low"], tech.mim["nom"]
+    c1, c1_side, c1_units = c1_sizes
+    switch = dict(SWITCH, w=width)
     sweep = case.m * case.tau
-    leak = _leakage(_opamp_netlist(opamp, tech), tech, vref, opamp.ibias)
-    charge = WELL * theory.ELEMENTARY_CHARGE + leak * sweep + INJECTION * case.m / 2
+    leak = operating.vm_leakage(_opamp_netlist(opamp, tech), tech.corners, vref, opamp.ibias,
+                                switch, RESET)
+    injection = SWITCH_INJECTION * width / SWITCH["w"] * case.m
+    charge = (WELL * theory.ELEMENTARY_CHARGE + leak * sweep + INJECTION * case.m / 2
+              + injection)
     pumped = case.m * (opamp.residual + SYSTEMATIC) + SIGMA_SPAN * opamp.reversing_sigma
     room_low = vref - EDGE
     room_high = min(s["vdd"] for s in tech.corners.values()) - EDGE - vref
@@ -578,66 +677,67 @@ def size(case, tech=None):
     if area > MIM_AREA:
         _refuse("detector.cdet_pf", f"C1, C2 and Cc take {area:.0f} um2 of MiM, more than "
                                     f"{MIM_AREA:.0f} um2")
+    return {"c2": c2, "c2_side": c2_side, "c2_units": c2_units, "c2_low": c2_low,
+            "need_low": need_low, "need_high": need_high, "leak": leak, "area": area,
+            "cc_side": cc_side, "zigzag_charge": zigzag_charge}
 
-    # dump in tau2, C1 reset in tau4
-    gbw = min(opamp.gbw.values())
-    settle = SETTLE_TAUS * (c1 + c2) / (2 * math.pi * gbw * c2)
-    if settle > case.tau2:
-        _refuse("timing.tau2_us", f"the dump settles to 0.1% in {settle * 1e6:.2f} us")
-    switch = max(_switch_resistance(tech, corner, vref) for corner in tech.corners)
-    reset = SETTLE_TAUS * 2 * switch * c1
-    if reset > case.tau4:
-        _refuse("timing.tau4_us", f"C1 resets through S1 and S2 ({switch / 1e3:.0f} kohm "
-                                  f"each at vref = {vref:.2f} V) in {reset * 1e6:.2f} us")
 
-    # supply with the PTAT spread
-    supply = {}
+def _supply(opamp, tech):
+    return {corner: opamp.ibias * tech.ptat_factor(corner) * (2 + opamp.sink_units + PTAT_LEGS)
+            for corner in tech.corners}
+
+
+def _responses(opamp, tech, vref, load):
+    """DC gain and unity-gain frequency of the sized op-amp at each corner, with
+    the corner's PTAT current."""
+    netlist = _opamp_netlist(opamp, tech)
+    return {corner: operating.opamp_response(netlist, settings, vref,
+                                             opamp.ibias * tech.ptat_factor(corner), load)
+            for corner, settings in tech.corners.items()}
+
+
+def _rejections(case, tech, timing, c1_sizes, caps, width, vref, responses, cp):
+    """Rejection of the psi bench at each corner from the per-phase network, with
+    the corner's MiM, switches and op-amp, and the least of it with S1, S2, S3 or
+    all three weak under mismatch."""
+    nominal, weak = {}, {}
+    for corner, settings in tech.corners.items():
+        mim = tech.mim[settings["rescap"]]
+        typical = _switch_resistance(tech, corner, width, vref)
+        spread = operating.weak_switch_resistance(settings, width, vref)
+        a0, gbw = responses[corner]
+
+        def network(r1, r2, r3):
+            return cycles.Network(
+                c1=mim.capacitance(c1_sizes[0], c1_sizes[0], c1_sizes[1]),
+                c2=mim.capacitance(caps["c2_side"], caps["c2_side"], caps["c2_units"]),
+                cdet=case.cdet, cp=cp, r1=r1, r2=r2, r3=r3, a0=a0, gbw=gbw,
+                r4=_switch_resistance(tech, corner, SWITCH_WIDTHS[0], vref),
+                rd=case.rd, bias=case.bias)
+
+        def rejection(*resistances):
+            return cycles.rejection(network(*resistances), timing, case.signal or 1e-12,
+                                    case.background or 1e-12)
+
+        nominal[corner] = rejection(typical, typical, typical)
+        weak[corner] = min((rejection(*resistances) for resistances in (
+            (spread, typical, typical), (typical, spread, typical),
+            (typical, typical, spread), (spread, spread, spread))),
+            key=lambda result: result.rejection.rejection_db)
+    return nominal, weak
+
+
+def _dump_slews(case, opamp, tech, c1, c2, responses):
+    """Whether the dump's first rate of change exceeds what the op-amp can slew,
+    through its tail into Cc or its sink into the load and C2."""
+    step = abs(case.background) * max(case.tau1, case.tau3) / c2
     for corner in tech.corners:
-        spread = tech.ptat_factor(corner)
-        supply[corner] = opamp.ibias * spread * (2 + opamp.sink_units + PTAT_LEGS)
-    if supply["tt"] > SUPPLY_TT or max(supply.values()) > SUPPLY_MAX:
-        _refuse("override.ibias_ua", f"supply {supply['tt'] * 1e6:.2f} uA at tt and "
-                                     f"{max(supply.values()) * 1e6:.2f} uA at worst")
-
-    # background rejection from the per-cycle model at the least gain
-    timing = theory.Timing(case.tau1, case.tau2, case.tau3, case.tau4, case.m, case.n)
-    a0 = 10 ** (min(opamp.gain_db.values()) / 20)
-    model = theory.Pixel(c1, c2, case.cdet, cp, a0=a0, chopper=case.chopper)
-    rejection = theory.background_rejection(model, timing, case.signal or 1e-12,
-                                            case.background or 1e-12)
-    if rejection.rejection_db < REJECTION_ROW:
-        _refuse("background.current_na", f"rejection {rejection.rejection_db:.1f} dB")
-
-    # the output swings down to the sink's Vdsat; the design keeps EDGE instead
-    swing = {corner: vref - tech.nfet[corner].at_density(
-                 "vdsat", opamp.ibias * tech.ptat_factor(corner) / NMOS_UNIT,
-                 opamp.nmos_length, 0.1)
-             for corner in tech.corners}
-
-    figures.update({
-        "vref_v": vref, "eta": theory.injection_efficiency(c1, case.cdet, cp),
-        "eta_low_mim": eta_low, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
-        "cc_pf": nominal.capacitance(cc_side, cc_side) * 1e12,
-        "gain_db_least": min(opamp.gain_db.values()),
-        "gbw_mhz_least": gbw / 1e6,
-        "phase_margin_deg_least": min(opamp.phase_margin.values()),
-        "psi_gain_uv_per_e": rejection.signal_gain * 1e6,
-        "psi_differential_mv": rejection.differential * 1e3,
-        "room_below_v": room_low, "swing_v": swing["tt"], "swing_v_least": min(swing.values()),
-        "well_e": c2 * swing["tt"] / theory.ELEMENTARY_CHARGE,
-        "well_e_least": c2_low * min(swing.values()) / theory.ELEMENTARY_CHARGE,
-        "zigzag_mv": zigzag_charge / c2 * 1e3,
-        "residual_mv_3p5sigma": opamp.residual * 1e3,
-        "reversing_sigma_mv": opamp.reversing_sigma * 1e3,
-        "leakage_pa_hot": leak * 1e12,
-        "need_below_v": need_low, "need_above_v": need_high,
-        "rejection_db": rejection.rejection_db,
-        "dump_settle_us": settle * 1e6, "switch_kohm": switch / 1e3,
-        "mim_area_um2": area})
-    for corner in tech.corners:
-        figures[f"gain_db_{corner}"] = opamp.gain_db[corner]
-        figures[f"supply_ua_{corner}"] = supply[corner] * 1e6
-    return opamp, Pixel(vref, c1, c2, c1_side, c1_units, c2_side, c2_units, cc_side, figures)
+        current = opamp.ibias * tech.ptat_factor(corner)
+        slew = min(current / opamp.cc, current * opamp.sink_units / (LOAD + c2))
+        rate = step * 2 * math.pi * responses[corner][1] * c2 / (c1 + c2)
+        if rate > slew:
+            return True
+    return False
 
 
 # =============================================================================
@@ -685,9 +785,9 @@ def pixel_devices(pixel):
                    role="temporary integrator, sets eta"),
         "c2": dict(mim, w=pixel.c2_side, l=pixel.c2_side, m=pixel.c2_units,
                    role="main integrator, sets the well"),
-        "s1": dict(SWITCH, role="in to vref"),
-        "s2": dict(SWITCH, role="n3 to vref"),
-        "s3": dict(SWITCH, role="n3 to vm"),
+        "s1": dict(SWITCH, w=pixel.switch_width, role="in to vref"),
+        "s2": dict(SWITCH, w=pixel.switch_width, role="n3 to vref"),
+        "s3": dict(SWITCH, w=pixel.switch_width, role="n3 to vm"),
         "s4": dict(RESET, role="out to vm, reset of C2"),
     }
     return {name: Device(name, entry["model"], float(entry["w"]), float(entry["l"]),

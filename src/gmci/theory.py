@@ -654,7 +654,13 @@ def background_rejection(pixel, timing, signal, background, signal_shape="square
             outputs[phase, level] = sweep(pixel, m, add, subtract).final
 
     signal_electrons = abs(m * gated_charges(timing, signal, 0.0, signal_shape, "A")[0]) / ELEMENTARY_CHARGE
-    background_electrons = abs(background) * m * (timing.tau1 + timing.tau3) / ELEMENTARY_CHARGE
+    return rejection_of(outputs, background, signal_electrons, timing, floor)
+
+
+def rejection_of(outputs, background, signal_electrons, timing, floor):
+    """The PSI bench's rejection from the final outputs of sweeps A and B, keyed by
+    (phase, background level), with the background and with none."""
+    background_electrons = abs(background) * timing.m * (timing.tau1 + timing.tau3) / ELEMENTARY_CHARGE
     if signal_electrons == 0:
         raise ValueError("signal: no signal charge in the add windows, so G_s is undefined")
     if background_electrons == 0:

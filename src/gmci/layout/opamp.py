@@ -250,9 +250,11 @@ def resistor_segments(device, height):
 
 def halved(device):
     """Half the fingers of one pair device, for each row of the cross."""
-    if device.m % 2:
-        raise SizingError(f"opamp.{device.name}.m: the input pair's cross needs an even "
-                          f"finger count, got {device.m}")
+    # An odd half swaps the source and drain ends of its row, which merges the
+    # tail with the drains (two fingers failed DRC and LVS).
+    if device.m % 4:
+        raise SizingError(f"opamp.{device.name}.m: the input pair's cross needs a multiple "
+                          f"of four fingers, got {device.m}")
     return replace(device, m=device.m // 2)
 
 

@@ -107,8 +107,11 @@ Rphich phichs phich 1k
 * reltol is tightened because at the default of 1e-3 the zigzag's truncation
 * errors add up to about 1 mV over a sweep. The maximum step is tau / 200,
 * because a 0.5 us step at ff, 1.98 V and -40 C read 2f responses that
-* tighter settings did not.
-.option gmin=1e-15 reltol=1e-4
+* tighter settings did not. chgtol and trtol are tightened as in the psi
+* bench, because the 2f responses are tens of microvolts on C2: with the
+* default chgtol, 0.75 um switches read 49.0 dB at ff, 1.98 V and 125 C where
+* ten times tighter settings read 63.4 dB.
+.option gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1
 
 .control
 {{- guard.start() }}

@@ -4,7 +4,7 @@ A gated multi-cycle integrator (GMCI) pixel for modulated infrared imaging on SK
 
 ## 1 Status
 
-The sizing tool turns a detector and background case into the sized pixel (doc/sizing.rst). The pixel's three cells have their schematics: the chopper-stabilised op-amp `gmci_opamp`, the PTAT bias `gmci_ptat` and the switched-capacitor integrator `gmci_pixel`. Only the op-amp has a layout, so it is the only cell that is signed off after extraction. The rows of the PTAT and the pixel are judged on their schematics and stay in signoff/pending. design/reference/sizing.toml is written by `gmci size reference`.
+The sizing tool turns a detector and background case into the sized pixel (doc/sizing.rst). The pixel's three cells have their schematics: the chopper-stabilised op-amp `gmci_opamp`, the PTAT bias `gmci_ptat` and the switched-capacitor integrator `gmci_pixel`. Only the op-amp has a layout, so it is the only cell that is signed off after extraction. The rows of the PTAT and the pixel are judged on their schematics and stay in signoff/pending. The project's row on the rejection over 20 mismatch samples at ss_cold is printed and gates nothing until the pixel is laid out, because the locked list of open items has no row for its missing extracted item. design/reference/sizing.toml is written by `gmci size reference`.
 
 A user can do the following today.
 
@@ -12,12 +12,12 @@ A user can do the following today.
 |---|---|
 | `gmci tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five sign-off corners, with the mismatch sigma of Vgs, under build/gmid |
 | `gmci case new` | a detector and background case, checked field by field before it is written |
-| `gmci size CASE` | the sizes of every device, vref and the predicted figures in design/NAME/sizing.toml, or a refusal that names the limiting field |
+| `gmci size CASE` | the sizes of every device, vref and the predicted figures in design/NAME/sizing.toml, or a refusal that names the limiting field; S1 to S3 are sized for a predicted rejection of 50 dB at every corner and 40 dB with a switch weak under mismatch |
 | `gmci netlist`, `benches`, `layout` | the three cells' netlists, the benches and the op-amp's layout under build/NAME |
-| `gmci prove CASE` | the case's eta, PSI gain, one-sided swing and f response predicted against its benches on the schematic at tt, within 10%, and its 2f output at least 30 dB below f |
+| `gmci prove CASE` | the case's eta, PSI gain, one-sided swing and f response predicted against its benches on the schematic at tt, within 10%, its 2f output at least 30 dB below f, and its rejection at tt and ss_cold at least 40 dB and at most 3 dB below the prediction |
 | `gmci windows CASE` | the transmission window of a case as a PNG, and its responses at f, 2f and 3f |
 | `gmci_opamp` | sign-off through DRC, LVS and extraction, with the benches loopgain, offset and toggle |
-| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples; every transient bench stops a run in which the op-amp's node yz leaves -0.5 V to VDD + 0.5 V |
+| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples at tt and, in a row of the project's own, at ss_cold; every transient bench stops a run in which the op-amp's node yz leaves -0.5 V to VDD + 0.5 V |
 | `make convergence` | each transient bench at tt and at its worst corner against ten times tighter numerics, on the run decks of the last sign-off (doc/pixel.rst, section 6) |
 | `make pvt` | the benches over the full PVT set, outside CI |
 
