@@ -161,7 +161,7 @@ so 1e6 electrons take 0.40 V.
 ------------
 
 S1, S2 and S3 are sized by the tool for the rejection at the slow corner
-(doc/sizing.rst, section 5.4), 0.75/0.15 um in the reference. S4 is
+(doc/sizing.rst, section 5.4), 1.0/0.15 um in the reference. S4 is
 0.42/0.5 um, because at the least width a 0.15 um channel conducts poorly at
 vref at ss and -40 C, and the longer channel conducts as well as S3 with a
 smaller drain junction on vm. Each device carries the diffusion areas and

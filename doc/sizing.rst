@@ -528,8 +528,8 @@ case field that limits it, and nothing is written.
    at every corner.
 5. S1, S2 and S3 take the narrowest of 0.5, 0.75, 1, 1.5, 2, 3 and 4 um
    (L = 0.15 um) whose predicted rejection (section 5.4) reaches 50 dB at
-   every corner and 40 dB with a weak switch under mismatch, and which
-   resets C1 in tau4. Where none does, the op-amp's bias current steps up
+   every corner, also with S1, S2, S3 or all three 3.5 sigma weak under
+   mismatch, and which resets C1 in tau4. Where none does, the op-amp's bias current steps up
    within the supply bound, and a case that still misses is refused naming
    timing.tau2_us with the width and current reached (and
    background.current_na as well where the dump slews). Steps 6 and 7 are
@@ -700,9 +700,13 @@ switch resistance is run in ngspice at each candidate width
 (gmci.operating): a DC sweep of the source level with the gate at VDD and
 the body at vss, so the body effect at vref is included. A second run per
 corner and vref puts 64 instances of each width in the corner's mismatch
-section (seed 1), and a weak switch is taken as exp(mean + 3 sigma) of
-log R. At ss_cold and 0.68 V that is 480 kohm at 0.5 um, 77 kohm at 0.75 um
-and 47.5 kohm at 1 um.
+section (seed 1), and a weak switch is taken as exp(mean + 3.5 sigma) of
+log R. At ss_cold and 0.68 V the same run at 3 sigma gave 480 kohm at
+0.5 um, 77 kohm at 0.75 um and 47.5 kohm at 1 um. The weak switch is held
+to the same 50 dB as the typical one. A first version held it to the row's
+40 dB, which gave 0.75 um switches for the reference, and its least sample
+at ss_cold read 42.8 dB, with S1 of sample 15 far weaker than the rest. At
+1 um the least sample reads 51.7 dB.
 
 The rejection is predicted by gmci.cycles, a linear network of the pixel
 solved phase by phase with the matrix exponential: node in with Cdet, Cp and

@@ -86,11 +86,11 @@ def test_window_response_by_hand(amplitude):
 
 
 def test_harmonic_amplitude_is_a_quarter_of_the_swing():
-    # reference: 0.25 x 0.603231 V x 0.604129 pF / (0.883572 x 0.49683 ms)
-    # = 207.54 pA, whose f response is 0.15081 V
+    # reference: 0.25 x 0.603231 V x 0.6132 pF / (0.883572 x 0.49683 ms)
+    # = 210.66 pA, whose f response is 0.15081 V
     sized = design.load_sizing(design.sizing_path("reference"))
     amplitude = netlist.harmonic_amplitude(sized["case"], sized["predicted"])
-    assert amplitude == pytest.approx(207.54e-12, rel=1e-4)
+    assert amplitude == pytest.approx(210.66e-12, rel=1e-4)
     predicted = sized["predicted"]
     f_response, _ = proof.window_responses(cases.load_case("reference"), predicted["eta"],
                                            predicted["c2_pf"] * 1e-12, amplitude)
@@ -178,9 +178,9 @@ def swing_miss(predicted, simulated):
                f"more and {error:.1%} off, past the proof's 10%")
 
 
-CASES = [pytest.param("reference", marks=swing_miss(0.60323, 0.67276)),
+CASES = [pytest.param("reference", marks=swing_miss(0.60323, 0.67417)),
          pytest.param("fast_bright", marks=swing_miss(0.60323, 0.67325)),
-         pytest.param("slow_dim", marks=swing_miss(0.60323, 0.67124)),
+         pytest.param("slow_dim", marks=swing_miss(0.60323, 0.67312)),
          pytest.param("bright_6na_c2", marks=swing_miss(0.60323, 0.67384))]
 
 

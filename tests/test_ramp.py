@@ -24,11 +24,11 @@ spec.loader.exec_module(ramp_fit)
 
 CHARGE     = 1.602176634e-19
 RAMP       = 10e-9          # A
-ON         = 0.31e-6        # s of current in each step
-PERIOD     = 0.91e-6        # s, a step and its pause
-START      = 27.3e-6        # s, the first read, at 30 periods
-STEPS_DOWN = 240
-STEPS_UP   = 353            # at 1.8 V
+ON         = 0.32e-6        # s of current in each step
+PERIOD     = 0.92e-6        # s, a step and its pause
+START      = 26.68e-6       # s, the first read, at 29 periods
+STEPS_DOWN = 236
+STEPS_UP   = 347            # at 1.8 V
 
 
 # =============================================================================
@@ -252,11 +252,11 @@ def test_clocks_reach_ctia_before_the_ramp():
     assert switches_on(found, 20e-6) == (1, 1, 0, 1)
 
     # CTIA from a microsecond before the first read to the end of the
-    # longest ramp, 389 steps at 1.98 V
-    for t in (START - 1e-6, START, START + 389 * PERIOD):
+    # longest ramp, 393 steps at 1.98 V
+    for t in (START - 1e-6, START, START + 393 * PERIOD):
         assert switches_on(found, t) == (0, 0, 1, 0)
 
-    # steps of 10 nA x 0.31 us, 50 ns after each read
+    # steps of 10 nA x 0.32 us, 50 ns after each read
     nodes, values = pulse(text, "Iramp")
     assert nodes == ("vsub", "in") and values[:2] == ["0", "{ramp}"]
     delay, rise, fall, width, period = (number(value) for value in values[2:])
@@ -270,47 +270,47 @@ def test_clocks_reach_ctia_before_the_ramp():
 
 def test_rows_are_read_after_each_pause():
     # The first read is the first whole period at least 1 us into CTIA: phi3
-    # has risen by 25.61 us, 29 periods end at 26.39 us and 30 at 27.3 us.
-    # The tran step is the period, so linearize puts point 30 on it. The down
+    # has risen by 25.61 us, 28 periods end at 25.76 us and 29 at 26.68 us.
+    # The tran step is the period, so linearize puts point 29 on it. The down
     # run stops after its last read and before a step beyond it begins.
     text = bench("ramp")
     times, levels = steady_clocks(text.replace("{packet}", "20n"))["phi3"]
     ctia = times[np.flatnonzero(np.diff(levels) > 0)[-1] + 1]
     assert ctia == pytest.approx(25.61e-6, rel=1e-9)
-    assert math.ceil((ctia + 1e-6) / PERIOD) == 30
-    assert 30 * PERIOD == pytest.approx(START, rel=1e-12)
-    stops = re.findall(r"^tran 0\.9100u (\S+) 0 100n$", text, re.M)
+    assert math.ceil((ctia + 1e-6) / PERIOD) == 29
+    assert 29 * PERIOD == pytest.approx(START, rel=1e-12)
+    stops = re.findall(r"^tran 0\.9200u (\S+) 0 100n$", text, re.M)
     assert stops[1] == "$stop_up" and len(stops) == 2
     stop = number(stops[0])
     assert START + STEPS_DOWN * PERIOD < stop < START + STEPS_DOWN * PERIOD + 50e-9
     assert text.count("linearize v(out)") == 2
     for side in ("down", "up"):
-        assert f"let vout_{side} = v(out)[30, 30 + $steps_{side}]" in text
-        assert (f"let electrons = $eta_value*10e-9*0.31e-6*vector($steps_{side} + 1)"
+        assert f"let vout_{side} = v(out)[29, 29 + $steps_{side}]" in text
+        assert (f"let electrons = $eta_value*10e-9*0.32e-6*vector($steps_{side} + 1)"
                 f"/1.602176634e-19") in text
         assert f"wrdata ramp_{side}.txt vout" in text
 
 
 def test_step_counts_reach_just_past_the_rails():
-    # One step moves C2 at its high MiM corner by 3.1 fC / 798.50 fF =
-    # 3.8823 mV. Down: 0.93 V / 3.8823 mV = 239.55, so 240 steps. Up at
-    # 1.62, 1.8 and 1.98 V: 306.52, 352.88 and 399.25, so 307, 353 and 400.
+    # One step moves C2 at its high MiM corner by 3.2 fC / 810.49 fF =
+    # 3.9482 mV. Down: 0.93 V / 3.9482 mV = 235.55, so 236 steps. Up at
+    # 1.62, 1.8 and 1.98 V: 301.40, 346.99 and 392.58, so 302, 347 and 393.
     text = bench("ramp")
     step_v = RAMP * ON / least_c2()
-    assert least_c2() == pytest.approx(798.50e-15, rel=1e-4)
-    assert step_v == pytest.approx(3.8823e-3, rel=1e-4)
+    assert least_c2() == pytest.approx(810.49e-15, rel=1e-4)
+    assert step_v == pytest.approx(3.9482e-3, rel=1e-4)
     assert (STEPS_DOWN - 1) * step_v < 0.68 + 0.25 <= STEPS_DOWN * step_v
     assert re.search(rf"^set steps_down = {STEPS_DOWN}$", text, re.M)
 
     match = re.search(r"^let steps = ceil\(\(v\(vdd\)\[0\] - 0\.68 \+ 0\.25\)/(\S+)\)$", text, re.M)
     assert match and float(match.group(1)) == pytest.approx(step_v, rel=1e-5)
     up = {vdd: math.ceil((vdd - 0.68 + 0.25) / float(match.group(1))) for vdd in (1.62, 1.8, 1.98)}
-    assert up == {1.62: 307, 1.8: STEPS_UP, 1.98: 400}
-    assert re.search(r"^let stop = 2\.73e-05 \+ steps\*9\.1e-07 \+ 2\.5e-08$", text, re.M)
+    assert up == {1.62: 302, 1.8: STEPS_UP, 1.98: 393}
+    assert re.search(r"^let stop = 2\.668e-05 \+ steps\*9\.2e-07 \+ 2\.5e-08$", text, re.M)
 
-    # 0.31 us is the least hundredth that keeps the longest ramp within 400
-    # steps; 0.30 us would need 413
-    assert math.ceil(1.55 / (RAMP * 0.30e-6 / least_c2())) == 413
+    # 0.32 us is the least hundredth that keeps the longest ramp within 400
+    # steps; 0.31 us would need 406
+    assert math.ceil(1.55 / (RAMP * 0.31e-6 / least_c2())) == 406
     assert up[1.98] <= 400
 
 
@@ -375,17 +375,17 @@ def stand_in(tmp_path_factory):
 
 
 def test_hand_figures_of_the_stand_in():
-    # eta = 1 / (1 + 0.1 + 0.2) = 0.76923. A step of 10 nA x 0.31 us puts
-    # 14883.6 electrons on C2 and moves d by 4.7692 mV. b = 0.06 / V gives
-    # p = 2.8615e-4 and k = 102, b = 0.04 / V gives p = 1.9077e-4 and k = 153,
-    # both within the 240 rows down and 353 up. The full scale ends at row
-    # 68 (1e6 / 14883.6 = 67.19), where the 0.06 side reads
-    # 100 p 67 / (6 (1 - 68 p)) = 0.32588%.
-    assert ROW_E == pytest.approx(14883.6, rel=1e-5)
-    assert ROW_V == pytest.approx(4.7692e-3, rel=1e-4)
-    assert longest(0.06 * ROW_V) == 102 and longest(0.04 * ROW_V) == 153
-    assert math.ceil(1e6 / ROW_E) == 68
-    assert hand_inl(0.06 * ROW_V, 68) == pytest.approx(0.32588, rel=1e-4)
+    # eta = 1 / (1 + 0.1 + 0.2) = 0.76923. A step of 10 nA x 0.32 us puts
+    # 15363.7 electrons on C2 and moves d by 4.9231 mV. b = 0.06 / V gives
+    # p = 2.9538e-4 and k = 99, b = 0.04 / V gives p = 1.9692e-4 and k = 148,
+    # both within the 236 rows down and 347 up. The full scale ends at row
+    # 66 (1e6 / 15363.7 = 65.09), where the 0.06 side reads
+    # 100 p 65 / (6 (1 - 66 p)) = 0.32636%.
+    assert ROW_E == pytest.approx(15363.7, rel=1e-5)
+    assert ROW_V == pytest.approx(4.9231e-3, rel=1e-4)
+    assert longest(0.06 * ROW_V) == 99 and longest(0.04 * ROW_V) == 148
+    assert math.ceil(1e6 / ROW_E) == 66
+    assert hand_inl(0.06 * ROW_V, 66) == pytest.approx(0.32636, rel=1e-4)
 
 
 @pytest.mark.parametrize("name", ["down_less", "up_less", "lagging"])
@@ -394,7 +394,7 @@ def test_stand_in_against_the_hand_figures(stand_in, name):
     assert one(figures, "eta") == pytest.approx(ETA, rel=1e-4)
     assert one(figures, "ramp_steps_down") == STEPS_DOWN
     assert one(figures, "ramp_steps_up") == STEPS_UP
-    assert one(figures, "ramp_step_us") == pytest.approx(0.31)
+    assert one(figures, "ramp_step_us") == pytest.approx(0.32)
 
     _, down, up = STAND_INS[name]
     rows = {"down": longest(down * ROW_V), "up": longest(up * ROW_V)}
@@ -402,11 +402,11 @@ def test_stand_in_against_the_hand_figures(stand_in, name):
         assert found[f"capacity_{side}_e"] == pytest.approx(rows[side] * ROW_E, abs=1.01 * ROW_E)
     less = "down" if down > up else "up"
     assert found["capacity_e"] == found[f"capacity_{less}_e"]
-    assert found["capacity_e"] == pytest.approx(102 * ROW_E, abs=1.01 * ROW_E)
+    assert found["capacity_e"] == pytest.approx(99 * ROW_E, abs=1.01 * ROW_E)
     assert found["swing_v"] == found[f"span_{less}_v"]
-    d = 102 * ROW_V
+    d = 99 * ROW_V
     assert found["swing_v"] == pytest.approx(d - 0.06 * d * d, rel=0.005)
-    assert found["inl_pct"] == pytest.approx(0.32588, rel=0.01)
+    assert found["inl_pct"] == pytest.approx(0.32636, rel=0.01)
 
 
 def rows(folder, side):
@@ -415,18 +415,18 @@ def rows(folder, side):
 
 
 def test_lag_is_settled_before_each_read(stand_in):
-    # A 100 ns lag leaves the output 4.7692 mV x 100 / 310 = 1.538 mV behind
-    # at the end of a step. The current has fallen 0.36 us after the step
-    # began and the read follows at 0.86 us, so about exp(-5.25) of it, 8.1 uV,
-    # is left on every row but the first. The fit of rows 0 to 68 then puts
-    # 0.943 of that on row 0 (leverage 1 / 69 + 34^2 / 27370), which is
-    # 0.0024% of the 0.3243 V span. Fed without pauses, the same lag would
+    # A 100 ns lag leaves the output 4.9231 mV x 100 / 320 = 1.538 mV behind
+    # at the end of a step. The current has fallen 0.37 us after the step
+    # began and the read follows at 0.87 us, so about exp(-5.25) of it, 8.1 uV,
+    # is left on every row but the first. The fit of rows 0 to 66 then puts
+    # 0.942 of that on row 0 (leverage 1 / 67 + 33^2 / 25058), which is
+    # 0.0023% of the 0.3249 V span. Fed without pauses, the same lag would
     # cost 1.538 mV, or 0.47%.
     behind = ROW_V * LAG / ON
     assert behind == pytest.approx(1.538e-3, rel=1e-3)
     left = behind * math.exp(-5.25)
     assert left == pytest.approx(8.1e-6, rel=0.01)
-    assert 100 * 0.943 * left / (68 * ROW_V) == pytest.approx(0.0024, rel=0.05)
+    assert 100 * 0.942 * left / (66 * ROW_V) == pytest.approx(0.0023, rel=0.05)
 
     # The solver's time steps in the pauses move the offset from row to row
     # (5.2 to 10.3 uV), so it is held within a factor of 2 of the hand figure.
@@ -442,7 +442,7 @@ def test_lag_is_settled_before_each_read(stand_in):
 @pytest.mark.parametrize("name", ["linear", "lag_linear"])
 def test_lag_leaves_the_linear_fit_alone(stand_in, name):
     # With no clip, each side holds to the end of its ramp, so the
-    # capacity is the 240 rows down and the swing 240 x 4.7692 mV = 1.1446 V.
+    # capacity is the 236 rows down and the swing 236 x 4.9231 mV = 1.1618 V.
     figures, found, _ = stand_in[name]
     assert found["capacity_down_e"] == pytest.approx(STEPS_DOWN * ROW_E, rel=1e-4)
     assert found["capacity_up_e"] == pytest.approx(STEPS_UP * ROW_E, rel=1e-4)

@@ -63,13 +63,13 @@ def test_c2_from_the_one_sided_well_by_hand(reference, tech):
     #   the well             1e6 x 1.602e-19 C          = 160.2 fC
     #   the leakage on vm    I_leak x 64 x 50 us
     #   the chopper          32 pairs x 0.125 fC         =   4.0 fC
-    #   S2 and S3 turning off  64 x 0.06 fC x 0.75 / 0.5 =   5.76 fC at 0.75 um
+    #   S2 and S3 turning off  64 x 0.06 fC x 1.0 / 0.5  =   7.68 fC at 1.0 um
     # and, in proportion to C1 / C2, the pumped offsets
     #   64 x (residual + 0.04 mV) + 3.5 x sigma of the reversing offset.
     case, opamp, pixel = reference
     figures = pixel.figures
     injection = 64 * 0.06e-15 * pixel.switch_width / 0.5
-    assert pixel.switch_width == 0.75 and injection == pytest.approx(5.76e-15)
+    assert pixel.switch_width == 1.0 and injection == pytest.approx(7.68e-15)
     charge = (1e6 * CHARGE + figures["leakage_pa_hot"] * 1e-12 * 64 * 50e-6 + 32 * 0.125e-15
               + injection)
     pumped = 64 * (figures["residual_mv_3p5sigma"] + 0.04) * 1e-3 \
@@ -199,8 +199,8 @@ def test_reference_rejection_at_every_corner(reference):
     assert len(corners) == 5
     assert figures["rejection_db"] == min(figures[key] for key in corners)
     assert figures["rejection_db"] >= sizing.REJECTION_DESIGN
-    assert figures["rejection_db_weak_switch"] >= sizing.REJECTION_ROW
-    assert figures["rejection_corner"] == "ss_cold"
+    assert figures["rejection_db_weak_switch"] >= sizing.REJECTION_DESIGN
+    assert figures["weak_switch_corner"] == "ss_cold"
 
 
 def fake_rejections(values, weak=80.0):
@@ -229,12 +229,12 @@ def test_switches_grow_until_the_least_corner_reaches_50_db(monkeypatch, tech, w
     assert pixel.figures["rejection_db"] == 50.01
 
 
-@pytest.mark.parametrize("weak, width", [(40.01, 0.5), (39.99, None)])
-def test_weak_switch_just_inside_and_past_40_db(monkeypatch, tech, weak, width):
+@pytest.mark.parametrize("weak, width", [(50.01, 0.5), (49.99, None)])
+def test_weak_switch_just_inside_and_past_50_db(monkeypatch, tech, weak, width):
     monkeypatch.setattr(sizing, "_rejections", fake_rejections(lambda width: {}, weak))
     case = cases.load_case("reference")
     if width is None:
-        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: .* 39\.99 dB with a "
+        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: .* 49\.99 dB with a "
                                                      r"weak switch .* 4\.0 um wide"):
             sizing.size(case, tech)
     else:
@@ -300,18 +300,33 @@ def test_bright_case_is_refused_naming_background_or_tau1(tmp_path, tech):
 
 
 def test_short_dump_is_refused_naming_tau2(tmp_path, tech):
-    # At 1.4 us, 2 um switches reach 50.7 dB at ss_cold, and C2 grown to 0.650 pF
-    # for their leakage settles the dump to 0.1% in 1.37 us. At 1.3 us the dump
-    # needs 1.31 us, and at 1.2 us even 4 um switches leave 48.8 dB.
-    for tau2, tau4, reason in (("1.2", "3.8", "the rejection reaches 48.8"),
-                               ("1.3", "3.7", "the dump settles to 0.1% in 1.31 us")):
-        case = variant(tmp_path, "short_dump", tau_us=["22.5", tau2, "22.5", tau4])
-        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: " + re.escape(reason)):
-            sizing.size(case, tech)
-    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.4", "22.5", "3.6"])
-    figures = sizing.size(case, tech)[1].figures
-    assert figures["dump_settle_us"] <= 1.4
-    assert figures["rejection_db"] >= sizing.REJECTION_DESIGN
+    # At 1.3 us, 4 um switches reach 52.3 dB at ss_cold and 51.9 dB with a weak
+    # switch, and C2 grown to 0.724 pF for their leakage settles the dump to
+    # 0.1% in 1.27 us. At 1.2 us even 4 um switches leave 48.8 dB.
+    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.2", "22.5", "3.8"])
+    with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: the rejection reaches "
+                                                 r"48\.8\d dB at ss_cold .* 4\.0 um wide"):
+        sizing.size(case, tech)
+    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.3", "22.5", "3.7"])
+    opamp, pixel = sizing.size(case, tech)
+    assert pixel.switch_width == 4.0
+    assert pixel.figures["dump_settle_us"] <= 1.3
+    assert pixel.figures["rejection_db"] >= sizing.REJECTION_DESIGN
+
+
+def test_dump_settling_just_past_tau2(monkeypatch, tmp_path, tech):
+    # With the per-phase model held at 80 dB the narrowest switches stay, C2 is
+    # 0.594 pF, and the dump settles to 0.1% in 1.47 us at the table's GBW:
+    # 1.4 us is refused and 1.5 us is sized.
+    monkeypatch.setattr(sizing, "_rejections", fake_rejections(lambda width: {}))
+    case = variant(tmp_path, "settle", tau_us=["22.5", "1.4", "22.5", "3.6"])
+    with pytest.raises(design.SizingError,
+                       match=r"^timing\.tau2_us: the dump settles to 0\.1% in 1\.47 us$"):
+        sizing.size(case, tech)
+    case = variant(tmp_path, "settle", tau_us=["22.5", "1.5", "22.5", "3.5"])
+    opamp, pixel = sizing.size(case, tech)
+    assert pixel.switch_width == 0.5
+    assert 1.4 < pixel.figures["dump_settle_us"] <= 1.5
 
 
 def test_refused_case_writes_nothing(tmp_path, monkeypatch, tech, capsys):

@@ -36,8 +36,11 @@ LOAD           = 0.5e-12    # F at out
 MIM_AREA       = 2800.0     # um2 of MiM for C1, C2 and Cc
 SUPPLY_TT      = 5.5e-6     # A at 27 C
 SUPPLY_MAX     = 12e-6      # A at every corner
-REJECTION_ROW  = 40.0       # dB
-REJECTION_DESIGN = 50.0     # dB at every corner, switch drops and dump settling included
+# dB at every corner, with the switch drops and the dump's settling, and again
+# with S1, S2, S3 or all three 3.5 sigma weak. The 10 dB above the row covers
+# mismatch draws beyond that: with the weak rule at 40 dB, 0.75 um switches
+# read 42.8 dB in the least of 20 samples at ss_cold.
+REJECTION_DESIGN = 50.0
 SWITCH_INJECTION = 0.06e-15 # C per cycle, net turn-off charge of S2 and S3 at 0.5 um
 VREF_MARGIN    = 0.05       # V above the pair's Vgs and the tail's Vdsat, and below
                             # the vref at which the switches stop resetting C1 in time
@@ -540,10 +543,8 @@ def size(case, tech=None):
             found, weak = _rejections(case, tech, timing, (c1_side, c1_units), caps, width,
                                       vref, responses, cp)
             reached = (trial, width, caps, responses, found, weak)
-            met = (min(result.rejection.rejection_db for result in found.values())
-                   >= REJECTION_DESIGN
-                   and min(result.rejection.rejection_db for result in weak.values())
-                   >= REJECTION_ROW)
+            met = min(result.rejection.rejection_db
+                      for result in (*found.values(), *weak.values())) >= REJECTION_DESIGN
             if met:
                 break
         if reached is not None and reached[0] is trial and met:
@@ -562,7 +563,7 @@ def size(case, tech=None):
         _refuse(fields, f"the rejection reaches {found[least].rejection.rejection_db:.2f} dB at "
                         f"{least} ({REJECTION_DESIGN:.0f} dB needed) and "
                         f"{weak[weakest].rejection.rejection_db:.2f} dB with a weak switch at "
-                        f"{weakest} ({REJECTION_ROW:.0f} dB needed), with S1 to S3 {width} um "
+                        f"{weakest} ({REJECTION_DESIGN:.0f} dB needed), with S1 to S3 {width} um "
                         f"wide and {opamp.ibias * 1e6:.2f} uA of op-amp bias{reason}")
     c2, c2_side, c2_units, c2_low = caps["c2"], caps["c2_side"], caps["c2_units"], caps["c2_low"]
     leak, area, cc_side = caps["leak"], caps["area"], caps["cc_side"]

@@ -12,7 +12,7 @@ A user can do the following today.
 |---|---|
 | `gmci tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five sign-off corners, with the mismatch sigma of Vgs, under build/gmid |
 | `gmci case new` | a detector and background case, checked field by field before it is written |
-| `gmci size CASE` | the sizes of every device, vref and the predicted figures in design/NAME/sizing.toml, or a refusal that names the limiting field; S1 to S3 are sized for a predicted rejection of 50 dB at every corner and 40 dB with a switch weak under mismatch |
+| `gmci size CASE` | the sizes of every device, vref and the predicted figures in design/NAME/sizing.toml, or a refusal that names the limiting field; S1 to S3 are sized for a predicted rejection of 50 dB at every corner, also with a switch 3.5 sigma weak under mismatch |
 | `gmci netlist`, `benches`, `layout` | the three cells' netlists, the benches and the op-amp's layout under build/NAME |
 | `gmci prove CASE` | the case's eta, PSI gain, one-sided swing and f response predicted against its benches on the schematic at tt, within 10%, its 2f output at least 30 dB below f, and its rejection at tt and ss_cold at least 40 dB and at most 3 dB below the prediction |
 | `gmci windows CASE` | the transmission window of a case as a PNG, and its responses at f, 2f and 3f |
