@@ -51,7 +51,15 @@ update-benches: benches
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+# The sign-off runs beside pytest, whose tests leave a core idle for most of
+# their time, and its report follows pytest's. Either failing fails the target.
+test: CASE = reference
+test: reference
+	@signoff run signoff/gmci_pixel.toml -j $(JOBS) > build/signoff.out 2>&1 & signoff=$$!; \
+	$(PYTEST) -q -p no:cacheprovider; tests=$$?; \
+	wait $$signoff; verdict=$$?; \
+	echo "== signoff run signoff/gmci_pixel.toml -j $(JOBS)"; cat build/signoff.out; \
+	[ $$tests -eq 0 ] || exit $$tests; exit $$verdict
 
 pytest: CASE = reference
 pytest: reference

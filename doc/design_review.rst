@@ -724,10 +724,10 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        ``gmci prove`` runs the psi bench at tt and ss_cold.
      - tests/test_proof.py on the four committed cases at tt and ss_cold;
        the row rejection_mc_ss_cold.
-     - covered. The reference reads 73.5 dB at ss_cold with 0.75 um
-       switches. The 6 nA case is refused naming timing.tau2_us, and with C2
-       pinned at 1.1 pF it is sized with 3 um switches and reads 54.2 dB at
-       ss_cold against 51.3 dB predicted.
+     - covered. The reference reads 85.1 dB at ss_cold with 1.0 um
+       switches (``gmci prove``). The 6 nA case is refused naming
+       timing.tau2_us, and with C2 pinned at 1.1 pF it is sized with 3 um
+       switches and reads 54.2 dB at ss_cold against 51.3 dB predicted.
    * - 21
      - The budget below reset had no room for wider switches
      - serious
@@ -737,8 +737,7 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        to hold them.
      - the ramp's capacity at ss_hot; test_c2_from_the_one_sided_well_by_hand
        (tests/test_sizing.py); the sizing's need_below_v.
-     - covered. C2 is 0.604 pF (0.588 before), the leakage 17.4 pA, and the
-       capacity 2.26e6 electrons at ss_hot.
+     - covered. C2 is 0.613 pF (0.588 before) and the leakage 18.2 pA.
    * - 22
      - The rejection refusal named the background
      - serious
@@ -748,7 +747,7 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        and background.current_na only where the dump's first rate of change
        exceeds the op-amp's slew rate.
      - test_bright_dead_time_case_is_refused_naming_tau2 and the refusals at
-       49.99 and 39.99 dB (tests/test_sizing.py).
+       49.99 dB at a corner and with a weak switch (tests/test_sizing.py).
      - covered
    * - 24
      - A two-sided 3 dB agreement on rejection cannot be met
@@ -759,9 +758,9 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        switch table.
      - tests/test_proof.py (limits at 3 dB and 40 dB, both corners);
        tests/test_cycles.py (behavioural run, hand calculation of the step).
-     - covered. The bench reads 0.1 to 9.0 dB above the prediction on the
-       four cases, never below. The behavioural run reads 72.9 dB at 70 dB
-       of gain, 1.1 dB under the 74 dB that the plan quoted (S7).
+     - covered. The bench reads from 0.35 dB below to 9.0 dB above the
+       prediction on the four cases. The behavioural run reads 72.9 dB at
+       70 dB of gain, 1.1 dB under the 74 dB that the plan quoted (S7).
    * - S1
      - The switch resistance came from the wrong device
      - serious
@@ -778,13 +777,15 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
      - With 0.5 um switches, 20 samples at ss_cold read 30.3 to 74.5 dB and
        three were under 40 dB. In sample 15 S1 nearly stopped conducting and
        node in ended tau2 30 mV above vref.
-     - The sizing also holds the rejection at 40 dB with S1, S2, S3 or all
+     - The sizing also holds the rejection at 50 dB with S1, S2, S3 or all
        three at exp(mean + 3.5 sigma) of log R from 64 mismatch instances.
      - rejection_mc_ss_cold (20 samples); the weak-switch refusal at
-       39.99 dB (tests/test_sizing.py).
-     - met on the schematic, 42.8 to 97.7 dB, predicted 43.8 dB for the
-       weak case. A study at 1, 2 and 4 um read 51.7, 67.1 and 71.4 dB for
-       the least sample.
+       49.99 dB (tests/test_sizing.py).
+     - met on the schematic, 52.8 to 97.5 dB with 1.0 um switches. With the
+       weak rule at 40 dB the sizing chose 0.75 um, whose least sample read
+       42.8 dB against 43.8 dB predicted for the weak case, and the rule was
+       raised to 50 dB. A study at 2 and 4 um read 67.1 and 71.4 dB for the
+       least sample.
    * - S3
      - The layout drew only multiples of four pair fingers
      - serious
@@ -817,13 +818,16 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
      - rejection_mc_ss_cold in the report.
      - open until the pixel layout
    * - S6
-     - The 2f figure at ff_hot fell
+     - The 2f figure at ff_hot followed the solver
      - moderate
-     - With 0.75 um switches the harmonic row reads 49.0 dB at ff_hot against
-       63.6 dB with 0.5 um, from a phase-0 2f response of -611 uV.
-     - None yet. The row is met with 19 dB of margin.
-     - harmonic row at ff_hot; the convergence study at ff_hot.
-     - met, cause open
+     - With 0.75 um switches the harmonic row read 49.0 dB at ff_hot against
+       63.6 dB with 0.5 um, from a phase-0 2f response of -611 uV, and ten
+       times tighter settings read 63.4 dB, so the figure was the solver's.
+     - The harmonic bench runs at chgtol 1e-17 and trtol 1, as the psi bench
+       does. The same deck then reads 63.5 dB.
+     - harmonic row at the five corners; the convergence study
+       (make convergence).
+     - covered. 61.6 to 64.7 dB.
    * - S7
      - The behavioural figure of the plan was not reproduced
      - minor

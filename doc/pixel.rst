@@ -818,9 +818,10 @@ study took 350 s on seven cores.
 7 Results
 =========
 
-The figures below are from ``signoff run signoff/gmci_pixel.toml -j 7`` at
-commit 50a821b, on the schematic. Every row is met there, and each
-waits for the pixel's layout to be signed off after extraction.
+The figures below are from ``signoff run signoff/gmci_pixel.toml -j 6`` at
+commit 190e50f, on the schematic, with S1 to S3 of 1.0/0.15 um. Every row is
+met there, and each waits for the pixel's layout to be signed off after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -836,53 +837,54 @@ waits for the pixel's layout to be signed off after extraction.
      - start-up (us)
    * - tt
      - 0.907
-     - 2.494e6
-     - 0.0016
+     - 2.593e6
+     - 0.0004
      - 77.9
-     - 0.0037
-     - 62.0
+     - 0.0050
+     - 62.3
      - 4.24
-     - 10.23
+     - 10.21
    * - ss_cold
      - 0.916
-     - 2.804e6
-     - 0.0024
-     - 53.0
-     - 0.0031
-     - 43.4
+     - 2.931e6
+     - 0.0022
+     - 83.3
+     - 0.0117
+     - 62.8
      - 3.04
-     - 13.12
+     - 13.13
    * - ss_hot
-     - 0.896
-     - 2.204e6
-     - 0.0009
-     - 81.0
-     - 0.0064
+     - 0.895
+     - 2.292e6
+     - 0.0006
+     - 80.9
+     - 0.0029
      - 64.7
      - 6.47
-     - 10.19
+     - 10.17
    * - ff_hot
-     - 0.896
-     - 2.204e6
-     - 0.0017
-     - 79.5
-     - 0.0064
-     - 63.6
+     - 0.895
+     - 2.293e6
+     - 0.0007
+     - 79.7
+     - 0.0018
+     - 63.7
      - 6.16
      - 10.14
    * - ff_cold
      - 0.916
-     - 2.804e6
-     - 0.0018
-     - 81.5
-     - 0.023
+     - 2.931e6
+     - 0.0016
+     - 79.0
+     - 0.0163
      - 61.6
      - 2.85
      - 10.28
 
-Over 20 mismatch samples at tt the rejection reads 76.8 to 80.7 dB and no
-sample is refused. The side below the reset level has less room at every
-corner, with a swing of 0.673 to 0.676 V.
+Over 20 mismatch samples at tt the rejection reads 76.6 to 80.4 dB, and over
+20 samples at ss_cold 52.8 to 97.5 dB (the project's row, printed until the
+pixel is laid out), with no sample refused. The side below the reset level
+has less room at every corner, with a swing of 0.671 to 0.676 V.
 
 The drops that the background of 1 nA leaves across the switches, from the
 same runs, are given below.
@@ -896,51 +898,48 @@ same runs, are given below.
      - in, end of tau4 (uV)
      - common-mode change (uV)
    * - tt
-     - 5.7
-     - 6.3
-     - 6.3
-     - 1116
-   * - ss_cold
-     - 58.1
-     - 89.8
-     - 63.5
-     - -17543
-   * - ss_hot
-     - 21.2
-     - 23.6
-     - 23.6
-     - 878
-   * - ff_hot
-     - 3.5
-     - 3.9
-     - 3.9
-     - 1034
-   * - ff_cold
-     - 2.5
-     - 2.8
+     - 2.4
      - 2.7
-     - 657
+     - 2.7
+     - 1068
+   * - ss_cold
+     - 18.0
+     - 20.7
+     - 19.5
+     - -518
+   * - ss_hot
+     - 8.3
+     - 9.3
+     - 9.3
+     - 843
+   * - ff_hot
+     - 1.5
+     - 1.6
+     - 1.7
+     - 976
+   * - ff_cold
+     - 1.0
+     - 1.1
+     - 1.1
+     - 848
 
 Three figures need care.
 
-- The rejection at ss_cold, 53.0 dB, is set by the switches and not by the
-  op-amp. At ss, 1.62 V and -40 C the 0.5/0.15 um switches at vref = 0.68 V
-  leave node in 90 uV above vref at the end of tau2, still settling through
-  S1 and S3, and n3 58 uV above vref at the end of tau1, against 3 to 6 uV at
-  tt. The background then moves the common mode by -17.5 mV over a sweep,
-  against +1.1 mV at tt. With tau2 doubled to 5 us (f = 19.05 kHz) and
-  nothing else changed, the same deck reads 74.7 dB at ss_cold and in sits
-  63 uV above vref at the end of tau2 (gmci.spice.run on the rendered bench,
-  schematic, commit 50a821b). The earlier reading of this figure as the
-  op-amp's tracking of the tau3 ramp was wrong. The sizing's per-cycle model
-  holds neither the drops nor the dump's settling and predicts 83.4 dB.
-- The 2f figure at ss_cold, 43.4 dB, comes from the same weak rejection. The
-  sine's offset of 202 pA is a background that the dark sweep does not hold:
-  with the 2f sine at phase 0 replaced by its offset alone, the response reads
-  -868 uV against -921 uV with the sine. At the other corners the 2f
-  responses stay within 12 to 122 uV of a 138 to 173 mV f response, 61.6 to
-  64.7 dB. The earlier 32.1 dB at ff_cold came from the bench's 0.5 us step and
-  its small amplitude, and ff_cold now reads 61.6 dB.
+- The rejection at ss_cold was set by the switches. With the 0.5/0.15 um
+  switches of the earlier sizing, node in ended tau2 90 uV above vref, still
+  settling through S1 and S3, and the background moved the common mode by
+  -17.5 mV over a sweep, for 53.0 dB (commit 50a821b). The sizing now runs
+  the switches in ngspice at their width and predicts the rejection with the
+  drops and the dump's settling (doc/sizing.rst, section 5.4), and 1.0 um
+  switches leave node in 21 uV above vref and the common mode -0.5 mV, for
+  83.3 dB. With 0.5 um the 20 samples at ss_cold read 30.3 to 74.5 dB, and
+  sample 15, whose S1 nearly stopped conducting, was refused. The same sample
+  reads 52.8 dB with 1.0 um, the least of the 20.
+- The 2f figure, 61.6 to 64.7 dB, now runs at chgtol 1e-17 and trtol 1 like
+  the psi bench. With the default chgtol and 0.75 um switches it read 49.0 dB
+  at ff_hot where ten times tighter settings read 63.4 dB, and 63.5 dB with
+  the new options. The old 43.4 dB at ss_cold came from the weak rejection
+  acting on the sine's own offset, and it rose with the rejection.
 - The start-up reads 10.1 to 13.1 us at these corners, and its reltol of 1e-4
   also cures the one corner of the full set that read the whole 210 us
   (doc/ptat.rst, section 3.5).

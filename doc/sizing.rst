@@ -561,9 +561,10 @@ case field that limits it, and nothing is written.
 5.2 Results
 -----------
 
-The table below was printed by gmci.sizing on the three committed cases at
-commit 8ad4cfe. The reference's file is design/reference/sizing.toml, and a
-test checks that the tool writes it byte for byte.
+The table below was printed by gmci.sizing on the three committed cases and
+on bright_6na_c2 (section 6) at commit 190e50f. The reference's file is
+design/reference/sizing.toml, and a test checks that the tool writes it byte
+for byte.
 
 .. list-table::
    :header-rows: 1
@@ -572,86 +573,116 @@ test checks that the tool writes it byte for byte.
      - reference
      - fast_bright
      - slow_dim
+     - bright_6na_c2
    * - op-amp pair (fingers x W/L, um)
      - 4 x 4/0.5
-     - 2 x 4/1
+     - 4 x 4/0.5
+     - 4 x 4/0.5
      - 4 x 4/0.5
    * - vref (V)
      - 0.68
-     - 0.69
      - 0.68
+     - 0.68
+     - 0.68
+   * - S1 to S3 width (um, L = 0.15)
+     - 1
+     - 0.75
+     - 1
+     - 3
    * - C1 (pF, nominal)
      - 1.973
      - 1.213
      - 4.242
+     - 1.973
    * - C2 (pF, nominal)
-     - 0.588
-     - 0.577
-     - 0.620
+     - 0.613
+     - 0.617
+     - 0.632
+     - 1.100
    * - eta at the low MiM corner
+     - 0.870
      - 0.870
      - 0.870
      - 0.870
    * - op-amp gain, least (dB)
      - 80.8
-     - 81.0
      - 80.8
-   * - GBW, least (MHz)
+     - 80.8
+     - 80.8
+   * - GBW from the tables, least (MHz)
      - 3.28
-     - 3.12
      - 3.28
+     - 3.28
+     - 3.28
+   * - GBW from ngspice at ss_cold (MHz)
+     - 2.30
+     - 2.30
+     - 2.30
+     - 2.30
    * - PSI gain (uV per signal electron)
-     - 0.477
-     - 0.485
-     - 0.455
-   * - swing below reset (V)
+     - 0.457
+     - 0.454
+     - 0.445
+     - 0.256
+   * - room below reset (V)
      - 0.53
-     - 0.54
      - 0.53
-   * - storage well, C2 x swing (electrons)
-     - 1.95e6
-     - 1.94e6
-     - 2.05e6
+     - 0.53
+     - 0.53
    * - zigzag (mV)
-     - 33.3
-     - 63.4
-     - 13.3
-   * - non-reversing offset at 3.5 sigma (mV)
-     - 0.219
-     - 0.214
-     - 0.219
-   * - sigma of the reversing offset (mV)
-     - 4.45
-     - 4.44
-     - 4.45
+     - 31.9
+     - 59.3
+     - 13.1
+     - 54.6
    * - leakage on vm at 125 C (pA)
-     - 16.9
-     - 16.9
-     - 16.9
-   * - rejection, per-cycle model (dB)
-     - 83.4
-     - 87.6
-     - 77.2
+     - 18.2
+     - 17.4
+     - 18.2
+     - 24.2
+   * - rejection at tt / ss_cold (dB)
+     - 75.5 / 85.4
+     - 70.0 / 71.6
+     - 78.5 / 75.8
+     - 69.1 / 51.3
+   * - rejection, least corner (dB)
+     - 75.5 (tt)
+     - 68.7 (ff_cold)
+     - 75.8 (ss_cold)
+     - 51.3 (ss_cold)
+   * - rejection, weak switch (dB)
+     - 56.9 (ss_cold)
+     - 52.0 (ss_cold)
+     - 56.6 (ss_cold)
+     - 50.0 (ss_cold)
+   * - drops at the least corner, n3 / in tau2 / in tau4 (uV)
+     - 2.4 / 2.7 / 2.7
+     - 5.7 / 6.5 / 6.5
+     - 1.7 / 2.1 / 1.9
+     - 18.4 / 34.4 / 20.5
    * - dump settling to 0.1% (us)
-     - 1.48
-     - 1.11
-     - 2.66
+     - 1.43
+     - 1.01
+     - 2.62
+     - 0.95
    * - MiM area (um2)
-     - 1406
-     - 1026
-     - 2545
+     - 1418
+     - 1046
+     - 2551
+     - 1660
    * - supply current at tt / ss_hot (uA)
      - 4.25 / 6.23
      - 4.25 / 6.23
      - 4.25 / 6.23
+     - 4.25 / 6.23
 
-The leakage and the reversing offset set C2 at about 0.59 pF, against the
-0.45 pF of the plan's budget, which left both out. The op-amp that the tool
-chose for the reference differs from the first one only in the pair's length
-(0.5 um against 1 um), the Miller capacitor (11.97 um a side against 11.5)
-and the nulling resistor (20.31 um against 20). vref rose from 0.65 to
-0.68 V, because the pair of 16 um at 0.25 uA needs 0.59 V of Vgs at ss and
--40 C and the tail 0.07 V more.
+The switches, the leakage of their drains on vm and their injection set C2
+at 0.61 to 0.63 pF where the background is moderate. The reference's S1 to
+S3 grew from 0.5 to 1.0 um, which raised C2 from 0.588 to 0.613 pF and the
+leakage on vm at 125 C from 16.9 to 18.2 pA (S4 is now counted at its own
+0.42/0.5 um). The op-amp of every case is the first one's topology with a
+pair of 4 x 4/0.5 um. Its unity-gain frequency in ngspice at ss_cold,
+2.30 MHz with the corner's PTAT current, is 30% below the least of the
+tables' figures, and the rejection model uses the ngspice figure.
 
 5.3 Against the benches
 -----------------------
@@ -771,11 +802,11 @@ finding 24). Nothing under design/ or build/ is touched. The f and 2f
 responses of a 16-cycle sweep are also predicted from the transmission window
 (GMCI thesis, equations 2.29 and 2.36) and printed.
 
-The table below is from ``gmci prove`` on each case, on the tree of commit
-COMMIT_A. bright_6na_c2 is the 6 nA, 40 kHz case of the review (1 us dead
-times) with C2 pinned at 1.1 pF. Without the pin (bright_6na) it is refused
-naming timing.tau2_us: with 4 um switches and 0.5 uA of bias, the most that
-the supply bound allows, it reaches 38.1 dB at ss_cold.
+The table below is from ``gmci prove`` on each case at commit 190e50f.
+bright_6na_c2 is the 6 nA, 40 kHz case of the review (1 us dead times) with
+C2 pinned at 1.1 pF. Without the pin (bright_6na) it is refused naming
+timing.tau2_us: with 4 um switches and 0.5 uA of bias, the most that the
+supply bound allows, it reaches 38.1 dB at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -786,9 +817,9 @@ the supply bound allows, it reaches 38.1 dB at ss_cold.
      - slow_dim
      - bright_6na_c2
    * - S1 to S3 (um)
+     - 1.0
      - 0.75
-     - 0.75
-     - 0.75
+     - 1.0
      - 3.0
    * - eta, predicted / simulated
      - 0.884 / 0.907
@@ -796,35 +827,35 @@ the supply bound allows, it reaches 38.1 dB at ss_cold.
      - 0.883 / 0.894
      - 0.884 / 0.906
    * - PSI gain (uV/e), predicted / simulated
-     - 0.464 / 0.474
+     - 0.457 / 0.467
      - 0.454 / 0.464
-     - 0.450 / 0.455
+     - 0.445 / 0.451
      - 0.256 / 0.262
    * - swing below reset (V), predicted / simulated
+     - 0.603 / 0.674 (miss)
      - 0.603 / 0.673 (miss)
      - 0.603 / 0.673 (miss)
-     - 0.603 / 0.671 (miss)
      - 0.603 / 0.674 (miss)
    * - 2f below f, harmonic bench (dB)
      - 62.1
-     - 63.8
+     - 61.0
      - 63.6
-     - 53.1
+     - 61.5
    * - rejection at tt (dB), predicted / simulated
-     - 75.45 / 77.91
+     - 75.50 / 77.91
      - 69.97 / 72.75
-     - 78.62 / 78.73
+     - 78.54 / 78.64
      - 69.14 / 78.19
    * - rejection at ss_cold (dB), predicted / simulated
-     - 72.58 / 73.32
+     - 85.41 / 85.06
      - 71.60 / 75.44
-     - 70.13 / 72.34
+     - 75.79 / 77.71
      - 51.29 / 54.18
 
-The bench reads 0.1 to 9.0 dB above the prediction, never below it, so the
-model errs on the safe side by up to 3.8 dB at ss_cold. The most pessimistic
-figure, 9.0 dB for bright_6na_c2 at tt, comes with 3 um switches, where the
-op-amp's single-pole model is all that limits the dump.
+The bench reads from 0.35 dB below to 9.0 dB above the prediction, so the
+one-sided check holds on every case with 2.65 dB to spare. The most
+pessimistic figure, 9.0 dB for bright_6na_c2 at tt, comes with 3 um switches,
+where the op-amp's single pole is all that limits the dump.
 
 The predicted swing reaches the sink's Vdsat from the tables, while the
 sizing keeps 0.15 V from the rail as its design room, and the stepped ramp

@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import pytest
+import scipy.linalg
 
 from gmci import cycles, passives, spice
 from gmci.theory import Timing
@@ -158,3 +159,16 @@ def test_behavioural_run(a0_db, gbw, ron, corner):
 def test_garbled_input_fails(call, name):
     with pytest.raises(ValueError, match=f"^{name}:"):
         call()
+
+
+@pytest.mark.parametrize("resistance, gbw", [(100.0, 100e6), (SWITCH, 2.53e6), (1e6, 2.53e6)])
+def test_exponential_against_scipy(monkeypatch, resistance, gbw):
+    pixel = network(resistance, resistance, resistance, a0=10 ** (82.2 / 20), gbw=gbw,
+                    rd=1e9, bias=0.1)
+    own = cycles.rejection(pixel, REFERENCE, SIGNAL, BACKGROUND)
+    monkeypatch.setattr(cycles, "exponential", scipy.linalg.expm)
+    reference = cycles.rejection(pixel, REFERENCE, SIGNAL, BACKGROUND)
+    assert own.rejection.rejection_db == pytest.approx(reference.rejection.rejection_db, abs=1e-3)
+    assert own.rejection.common_mode_change == pytest.approx(
+        reference.rejection.common_mode_change, rel=1e-5, abs=2e-7)
+    assert own.drops.in_tau2 == pytest.approx(reference.drops.in_tau2, abs=1e-9)

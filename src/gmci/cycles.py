@@ -6,7 +6,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
 
 from gmci import theory
 
@@ -91,6 +90,28 @@ class Result:
 # Phases
 # =============================================================================
 
+TAYLOR = 16         # terms of the series after scaling to a norm under 1/2
+
+
+def exponential(matrix):
+    """Matrix exponential by scaling and squaring a Taylor series.
+
+    scipy's expm takes about 8 ms on these stiff 6 x 6 matrices against 0.6 ms
+    here, and the sizing asks for thousands of them. The two agree within
+    1e-3 dB of rejection (tests/test_cycles.py).
+    """
+    norm = np.abs(matrix).sum(axis=0).max()
+    scale = max(0, math.ceil(math.log2(norm)) + 1) if norm > 0.5 else 0
+    scaled = matrix / 2.0 ** scale
+    term = np.eye(len(matrix))
+    result = term.copy()
+    for order in range(1, TAYLOR + 1):
+        term = term @ scaled / order
+        result += term
+    for _ in range(scale):
+        result = result @ result
+    return result
+
 class _Phases:
     """Transition of the state over each interval, by the matrix exponential of
     the network with its switches set and its input current constant."""
@@ -146,15 +167,22 @@ class _Phases:
     def step(self, state, duration, switches, current):
         if duration <= 0:
             return state
-        key = (duration, switches, current)
+
+        # The state moves linearly with the input current, so one exponential
+        # of each interval serves every current: its last two columns are the
+        # responses to a unit current into node in and to the fixed sources.
+        key = (duration, switches)
         if key not in self.cache:
-            matrix, forcing = self.system(switches, current)
-            augmented = np.zeros((NODES + 1, NODES + 1))
+            matrix, fixed = self.system(switches, 0.0)
+            unit = self.system(switches, 1.0)[1] - fixed
+            augmented = np.zeros((NODES + 2, NODES + 2))
             augmented[:NODES, :NODES] = matrix
-            augmented[:NODES, NODES] = forcing
-            self.cache[key] = expm(augmented * duration)
+            augmented[:NODES, NODES] = unit
+            augmented[:NODES, NODES + 1] = fixed
+            self.cache[key] = exponential(augmented * duration)[:NODES]
         transition = self.cache[key]
-        return transition[:NODES, :NODES] @ state + transition[:NODES, NODES]
+        return (transition[:, :NODES] @ state + transition[:, NODES] * current
+                + transition[:, NODES + 1])
 
     def settled(self, switches, current):
         matrix, forcing = self.system(switches, current)
@@ -206,12 +234,13 @@ def rejection(network, timing, signal, background, floor=theory.READOUT_FLOOR):
     floor = theory._non_negative("floor", floor)
     phases = _Phases(network)
 
-    outputs = {}
+    outputs, levels = {}, {}
     for phase in ("A", "B"):
         for level in (background, 0.0):
-            trace, _ = sweep(phases, timing, level, signal, phase)
+            record = (phase, level) == ("A", background)
+            trace, found = sweep(phases, timing, level, signal, phase, record=record)
             outputs[phase, level] = trace
-    _, levels = sweep(phases, timing, background, signal, "A", record=True)
+            levels.update(found)
 
     signal_electrons = abs(signal * timing.tau1 * timing.m) / theory.ELEMENTARY_CHARGE
     final = {key: trace[-1] for key, trace in outputs.items()}

@@ -140,6 +140,13 @@ def opamp_response(netlist, settings, vref, ibias, load):
     """DC gain and unity-gain frequency of the op-amp, open loop at vref with the
     bias current of the corner and a load at out. The gain-bandwidth is read
     where the loop falls as 1/f, below the second pole."""
+    return _response(netlist, settings["process"], settings["vdd"], settings["temp"],
+                     settings["rescap"], vref, ibias, load)
+
+
+# the sizing asks for the same runs again when a case is sized twice
+@lru_cache(maxsize=256)
+def _response(netlist, process, vdd, temp, rescap, vref, ibias, load):
     deck = "\n".join([
         "op-amp open loop",
         "Vdd vdd 0 {vdd}", f"Vref ref 0 {vref}", "Vch ch 0 0",
@@ -152,8 +159,7 @@ def opamp_response(netlist, settings, vref, ibias, load):
         netlist,
         ".option gmin=1e-15",
         ".control", "ac dec 20 1 1e7", "wrdata response.txt v(out)", ".endc", ".end"])
-    composed = spice.compose(deck, settings["process"], settings["vdd"], settings["temp"],
-                             res=settings["rescap"], cap=settings["rescap"])
+    composed = spice.compose(deck, process, vdd, temp, res=rescap, cap=rescap)
     with tempfile.TemporaryDirectory(prefix="gmci_opamp_") as folder:
         spice.run(composed, keep=folder)
         data = np.loadtxt(Path(folder) / "response.txt", ndmin=2)
@@ -179,24 +185,29 @@ def vm_leakage(netlist, corners, vref, ibias, switch, reset):
     from vm at the hot corners; C2 integrates it over a sweep."""
     worst = 0.0
     for settings in corners.values():
-        if settings["temp"] < 100:
-            continue
-        deck = "\n".join([
-            "vm leakage",
-            "Vdd vdd 0 {vdd}", f"Vref ref 0 {vref}", "Vch ch 0 0",
-            f"Bib vdd ib I = {ibias}*(temper+273.15)/({TNOM}+273.15)",
-            "Xop ref vm out ib ch vdd 0 gmci_opamp",
-            "Vfb out vm 0",
-            netlist,
-            f"Xs3 vm 0 ref 0 sky130_fd_pr__nfet_01v8 w={switch['w']} l={switch['l']} "
-            f"{_diffusion(switch['w'])}",
-            f"Xs4 vm 0 out 0 sky130_fd_pr__nfet_01v8 w={reset['w']} l={reset['l']} "
-            f"{_diffusion(reset['w'])}",
-            ".option gmin=1e-15 reltol=1e-6 abstol=1e-16",
-            ".control", "op", "let leak = i(Vfb)", "echo \"leak = $&leak\"", ".endc", ".end"])
-        figures = spice.run(spice.compose(deck, settings["process"], settings["vdd"],
-                                          settings["temp"]))
-        worst = max(worst, abs(spice.values(figures, "leak")[0]))
+        if settings["temp"] >= 100:
+            worst = max(worst, _leakage(netlist, settings["process"], settings["vdd"],
+                                        settings["temp"], vref, ibias, switch["w"],
+                                        switch["l"], reset["w"], reset["l"]))
     if not math.isfinite(worst):
         raise spice.SpiceError(f"vm leakage: {worst}")
     return worst
+
+
+@lru_cache(maxsize=256)
+def _leakage(netlist, process, vdd, temp, vref, ibias, switch_w, switch_l, reset_w, reset_l):
+    deck = "\n".join([
+        "vm leakage",
+        "Vdd vdd 0 {vdd}", f"Vref ref 0 {vref}", "Vch ch 0 0",
+        f"Bib vdd ib I = {ibias}*(temper+273.15)/({TNOM}+273.15)",
+        "Xop ref vm out ib ch vdd 0 gmci_opamp",
+        "Vfb out vm 0",
+        netlist,
+        f"Xs3 vm 0 ref 0 sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} "
+        f"{_diffusion(switch_w)}",
+        f"Xs4 vm 0 out 0 sky130_fd_pr__nfet_01v8 w={reset_w} l={reset_l} "
+        f"{_diffusion(reset_w)}",
+        ".option gmin=1e-15 reltol=1e-6 abstol=1e-16",
+        ".control", "op", "let leak = i(Vfb)", "echo \"leak = $&leak\"", ".endc", ".end"])
+    figures = spice.run(spice.compose(deck, process, vdd, temp))
+    return abs(spice.values(figures, "leak")[0])

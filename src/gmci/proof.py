@@ -184,11 +184,12 @@ def prove(case, tech=None, keep=None):
         folder = Path(keep or scratch)
         folder.mkdir(parents=True, exist_ok=True)
         sized, header, cells = _render(case, opamp, pixel, tech, folder)
-        decks = {name: spice.compose(netlist.render_bench(name, sized, header), *CORNER,
-                                     include=cells) for name in BENCHES}
-        decks[f"psi_{SLOW_CORNER}"] = spice.compose(
+        # the slow corner's psi run first, so the two longest runs overlap
+        decks = {f"psi_{SLOW_CORNER}": spice.compose(
             netlist.render_bench("psi", sized, header), slow["process"], slow["vdd"],
-            slow["temp"], include=cells, res=slow["rescap"], cap=slow["rescap"])
+            slow["temp"], include=cells, res=slow["rescap"], cap=slow["rescap"])}
+        decks.update({name: spice.compose(netlist.render_bench(name, sized, header), *CORNER,
+                                          include=cells) for name in BENCHES})
 
         # at most two ngspice processes at once
         with ThreadPoolExecutor(max_workers=2) as pool:
