@@ -923,6 +923,50 @@ same runs, are given below.
      - 1.1
      - 848
 
+The full set of 33 corners (``make pvt`` at commit b0b10c8, doc/pvt/table.md)
+meets every row with a bench on the schematic. The least figures are given
+below, each at its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - least or worst
+     - corner
+   * - rejection
+     - 76.6 dB
+     - fs_1v98_m40
+   * - rejection over 60 samples at tt
+     - 75.6 to 81.1 dB
+     - tt
+   * - rejection over 20 samples, the project's row
+     - 76.0 to 87.4 dB
+     - ss_1v62_m40_rclow
+   * - background error
+     - 0.022%
+     - tt_1v98_27
+   * - eta
+     - 0.8954
+     - ss_1v62_m40_rclow
+   * - capacity
+     - 2.292e6 electrons
+     - ss_1v62_m40_rclow
+   * - INL
+     - 0.0019%
+     - ff_1v62_125_rchigh
+   * - supply current
+     - 5.51 uA
+     - ss_1v98_125
+   * - 2f below f
+     - 61.4 dB
+     - fs_1v98_m40
+   * - start-up
+     - 10.1 to 24.5 us
+     - ss_1v62_m40_rclow at the slow end
+
+The eta bench now reads 0.907 at ff_1v62_m40, where the earlier sizing left
+no figure (design review, finding N7).
+
 Three figures need care.
 
 - The rejection at ss_cold was set by the switches. With the 0.5/0.15 um

@@ -76,7 +76,10 @@ def test_make_test_fails_when_either_half_fails(tmp_path, tests, verdict, status
     signoff.write_text(f"#!/bin/sh\necho 'SIGNOFF {'OPEN' if verdict == 0 else 'FAIL'}'\n"
                        f"exit {verdict}\n")
     signoff.chmod(0o755)
-    env = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+    # a make of its own, not a child of the make that may run pytest
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["PATH"] = f"{folder}:{os.environ['PATH']}"
     done = subprocess.run(["make", "-o", "reference", "test", f"PYTEST={tests}"], cwd=tmp_path,
                           env=env, capture_output=True, text=True)
     assert done.returncode == status

@@ -25,8 +25,8 @@ The parts below are not built yet. Each stands in signoff/pending, which CI prin
 
 | part | rows in signoff/pending |
 |---|---|
-| the one-sided swing in the proof, which the sizing predicts about 11% short of the ramp bench in all three cases | `sizing:proof_cases` |
-| pixel and PTAT layouts, so the pixel's rows after extraction, the eta bench at one corner of the full PVT set, and the Monte Carlo at the slow crossing | the `gmci_pixel:spec:*` rows, `layout:*`, `pvt:*`, `stretch:*` |
+| the one-sided swing in the proof, which the sizing predicts about 12% short of the ramp bench in all four proven cases | `sizing:proof_cases` |
+| pixel and PTAT layouts, so the pixel's rows after extraction | the `gmci_pixel:spec:*` rows, `layout:*`, `stretch:*` |
 | views (symbol, LEF, Verilog-A) and the datasheet | `views:*` |
 | planted faults of the pixel, and a tail fault of the op-amp that no reduction of the tail catches yet | `faults:*`, `gmci_pixel:faults:*` |
 | full PVT set of the pixel | `gmci_pixel_pvt:spec:*` |
