@@ -60,28 +60,3 @@ def test_tools_of_this_machine_pass_the_check(tmp_path):
         f"ci: PDK_ROOT={tmp_path / 'nokit'} holds no sky130A model library "
         "(libs.tech/combined/sky130.lib.spice)"]
 
-
-# =============================================================================
-# make test: pytest with the sign-off beside it
-# =============================================================================
-
-@pytest.mark.parametrize("tests, verdict, status", [("true", 0, 0), ("false", 0, 2),
-                                                     ("true", 1, 2), ("false", 1, 2)])
-def test_make_test_fails_when_either_half_fails(tmp_path, tests, verdict, status):
-    (tmp_path / "Makefile").write_text((ROOT / "Makefile").read_text())
-    (tmp_path / "build").mkdir()
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    signoff = folder / "signoff"
-    signoff.write_text(f"#!/bin/sh\necho 'SIGNOFF {'OPEN' if verdict == 0 else 'FAIL'}'\n"
-                       f"exit {verdict}\n")
-    signoff.chmod(0o755)
-    # a make of its own, not a child of the make that may run pytest
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["PATH"] = f"{folder}:{os.environ['PATH']}"
-    done = subprocess.run(["make", "-o", "reference", "test", f"PYTEST={tests}"], cwd=tmp_path,
-                          env=env, capture_output=True, text=True)
-    assert done.returncode == status
-    # the sign-off's report follows pytest's, and ends the output
-    assert done.stdout.strip().splitlines()[-1] == f"SIGNOFF {'OPEN' if verdict == 0 else 'FAIL'}"

@@ -39,9 +39,9 @@ Two commands are used on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python environment (.venv), builds the gm/ID tables under build/gmid and the reference case from design/reference/sizing.toml: netlists, benches and layout under build/reference |
-| `make test` | what CI runs, which is pytest with `signoff run signoff/gmci_pixel.toml -j 2` beside it, whose report is printed after pytest's; it fails when either fails |
+| `make test` | what CI runs, which is pytest and then `signoff run signoff/gmci_pixel.toml -j 2` |
 
-Other targets are `make pytest` and `make signoff` for either half of `make test`, `make tables`, `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, `make pvt` for the full PVT set outside CI, and `make convergence` for the numerics study on the run decks that the last sign-off left under build/signoff. `make pvt` writes its worst-case table to doc/pvt/table.md.
+Other targets are `make tables`, `make netlist|benches|layout CASE=name` for one case (products under build/CASE), `make update-benches` to copy freshly rendered reference benches into benches/, `make pvt` for the full PVT set outside CI, `make slow-mc` for the rejection over 20 mismatch samples at ss_cold outside CI, and `make convergence` for the numerics study on the run decks that the last sign-off left under build/signoff. `make pvt` writes its worst-case table to doc/pvt/table.md and `make slow-mc` its table to doc/pvt/slow_mc.md.
 
 ## 3 Tools the project needs
 
