@@ -725,7 +725,7 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        S1 to S3 grow until it reaches 50 dB (then the op-amp's current), and
        ``gmci prove`` runs the psi bench at tt and ss_cold.
      - tests/test_proof.py on the four committed cases at tt and ss_cold;
-       the row rejection_mc_ss_cold.
+       the 20 samples at ss_cold (make slow-mc).
      - covered. The reference reads 85.1 dB at ss_cold with 1.0 um
        switches (``gmci prove``). The 6 nA case is refused naming
        timing.tau2_us, and with C2 pinned at 1.1 pF it is sized with 3 um
@@ -781,7 +781,7 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        node in ended tau2 30 mV above vref.
      - The sizing also holds the rejection at 50 dB with S1, S2, S3 or all
        three at exp(mean + 3.5 sigma) of log R from 64 mismatch instances.
-     - rejection_mc_ss_cold (20 samples); the weak-switch refusal at
+     - the 20 samples at ss_cold (make slow-mc); the weak-switch refusal at
        49.99 dB (tests/test_sizing.py).
      - met on the schematic, 52.8 to 97.5 dB with 1.0 um switches. With the
        weak rule at 40 dB the sizing chose 0.75 um, whose least sample read
@@ -809,16 +809,17 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        five corners.
      - covered
    * - S5
-     - The 20-sample row at ss_cold cannot gate yet
+     - The 20-sample row at ss_cold cannot gate yet, nor fit in CI
      - moderate
      - Until the pixel is laid out a binding row fails on its missing
        extracted netlist, and the locked list of open items has no row for
-       it.
-     - The row is printed and gates nothing until the layout lands
-       (signoff/gmci_pixel.toml). The proof's psi at ss_cold gates the
-       nominal figure in CI.
-     - rejection_mc_ss_cold in the report.
-     - open until the pixel layout
+       it. As a printed row in CI its 21 psi runs of about 100 s each took
+       CI to 53.6 and 55.4 min of its 60 on two cores.
+     - The 20 samples at ss_cold run outside CI (make slow-mc), and the
+       proof's psi at ss_cold gates the nominal figure in CI.
+     - doc/pvt/slow_mc.md
+     - open until the pixel layout, when the row can gate and CI's budget
+       is re-costed
    * - S6
      - The 2f figure at ff_hot followed the solver
      - moderate

@@ -882,8 +882,9 @@ extraction.
      - 10.28
 
 Over 20 mismatch samples at tt the rejection reads 76.6 to 80.4 dB, and over
-20 samples at ss_cold 52.8 to 97.5 dB (the project's row, printed until the
-pixel is laid out), with no sample refused. The side below the reset level
+the same 20 seeds at ss_cold 52.8 to 97.5 dB, with no sample refused. The
+samples at ss_cold ran as a printed row in this run. They now run outside
+CI with ``make slow-mc`` (doc/pvt/slow_mc.md). The side below the reset level
 has less room at every corner, with a swing of 0.671 to 0.676 V.
 
 The drops that the background of 1 nA leaves across the switches, from the
@@ -939,7 +940,7 @@ below, each at its corner.
    * - rejection over 60 samples at tt
      - 75.6 to 81.1 dB
      - tt
-   * - rejection over 20 samples, the project's row
+   * - rejection over 20 samples, a printed row of the project's own
      - 76.0 to 87.4 dB
      - ss_1v62_m40_rclow
    * - background error

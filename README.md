@@ -4,7 +4,7 @@ A gated multi-cycle integrator (GMCI) pixel for modulated infrared imaging on SK
 
 ## 1 Status
 
-The sizing tool turns a detector and background case into the sized pixel (doc/sizing.rst). The pixel's three cells have their schematics: the chopper-stabilised op-amp `gmci_opamp`, the PTAT bias `gmci_ptat` and the switched-capacitor integrator `gmci_pixel`. Only the op-amp has a layout, so it is the only cell that is signed off after extraction. The rows of the PTAT and the pixel are judged on their schematics and stay in signoff/pending. The project's row on the rejection over 20 mismatch samples at ss_cold is printed and gates nothing until the pixel is laid out, because the locked list of open items has no row for its missing extracted item. design/reference/sizing.toml is written by `gmci size reference`.
+The sizing tool turns a detector and background case into the sized pixel (doc/sizing.rst). The pixel's three cells have their schematics: the chopper-stabilised op-amp `gmci_opamp`, the PTAT bias `gmci_ptat` and the switched-capacitor integrator `gmci_pixel`. Only the op-amp has a layout, so it is the only cell that is signed off after extraction. The rows of the PTAT and the pixel are judged on their schematics and stay in signoff/pending. The rejection over 20 mismatch samples at ss_cold is run outside CI by `make slow-mc` (doc/pvt/slow_mc.md), because its 21 psi runs would take 17 of CI's 60 minutes on two cores, and a row of it could gate nothing until the pixel is laid out. design/reference/sizing.toml is written by `gmci size reference`.
 
 A user can do the following today.
 

@@ -4,25 +4,22 @@ CI runs `bash .ci/run` on a fresh clone, which installs the Python environment, 
 
 ## 1 Measured wall times
 
-The times below were measured at commit 3dad167 on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1` on an 8-core machine. `make pvt` ran on the other six cores at the same time.
+The times below were measured on clean clones with an empty HOME, limited to two cores with `taskset -c 0,1` on an 8-core machine, while other work ran on the other six cores.
 
-| step | command | wall time |
-|---|---|---|
-| whole CI run | `HOME= taskset -c 0,1 bash .ci/run` | 1760 s for `make test`, 29.3 min in all |
-| gm/ID tables, within that run | `gmci tables --jobs 2` (32 ngspice runs) | about 140 s |
-| pytest, within that run | 713 tests, 8 expected failures | 597 s |
-| sign-off, within that run | `signoff run signoff/gmci_pixel.toml -j 2` (spec 950 s, faults 13 s, DRC 9 s) | about 980 s |
+| commit | what `make test` held | pytest | sign-off spec | `make test` |
+|---|---|---|---|---|
+| 190e50f | pytest, then the sign-off with a printed 20-sample row at ss_cold | 1159 s (756 tests, 9 expected failures) | 1905 s | 3325 s |
+| 68d6925 | the same, with the sign-off running beside pytest | 1978 s | not printed apart | 3214 s |
+| 3dad167 | before the sizing for the slow corner | 597 s | 950 s | 1760 s |
 
-The same measurement at commit 50a821b, with the same benches, took 2021 s for `make test` (pytest 680 s, spec 1108 s), so two runs of one tree differ by about 15% on this shared machine.
+Both runs with the 20 samples at ss_cold came within 7 minutes of the 60, and running the two halves side by side saved under 2 minutes, because each keeps both cores busy. The 20 samples at ss_cold therefore run outside CI (`make slow-mc`, section 2). A psi run takes about 100 s on one free core of this machine, so the 21 runs of the slow Monte Carlo are about 17 minutes on two cores, and `make test` without them is expected near 2300 s.
 
-The run at commit 1260e18 took 860 s (pytest 285 s, sign-off about 400 s). The difference is the numerics that the convergence study asked for (doc/pixel.rst, section 6). The psi bench now runs with chgtol 1e-17 and trtol 1, which takes about 85 s a run on one loaded core against about 19 s before, and it runs at the five corners and over 20 mismatch samples, so it is about 1,000 s of the sign-off's 1,108 s of spec. The stepped ramp takes 8 to 15 s a corner against 3 s, and the harmonic bench at tau / 200 about 12 s against 7 s. The eta, startup, supply, loopgain, offset and toggle benches did not change in cost.
+The sign-off's spec grew from 950 s to 1905 s at 190e50f: the 21 psi runs at ss_cold (about 1000 s on two cores) and the harmonic bench at chgtol 1e-17 and trtol 1 (about 21 s a run against 12 s). pytest grew from 597 s to 1159 s: the proof now runs the psi bench at ss_cold for every case and proves a fourth case (bright_6na_c2), and each sizing runs the switch table, the op-amp's AC response at the five corners and the vm leakage for each switch width it tries. The slowest tests, from `pytest --durations` on six free cores at 68d6925, are the proofs of fast_bright (176 s), bright_6na_c2 (141 s), reference (126 s) and slow_dim (46 s), and the psi bench with a planted offset (174 s for three runs).
 
-In pytest the proof runs the eta, psi, ramp and harmonic benches of the three cases at tt (fast_bright 198 s, with m = 128, reference 95 s, slow_dim 28 s), the slow case's psi bench at 125 C takes 26 s, and tests/test_psi.py runs the psi bench with a planted offset in three ways (154 s for the three). These figures are from a pytest run on the same machine with the convergence study running beside it.
-
-The gm/ID tables are ten sweep decks of 8 to 9 s each and 22 mismatch decks of about 7 s each, on one thread per run, and are cached under build/gmid, so only a fresh clone pays for them.
+The gm/ID tables are ten sweep decks of 8 to 9 s each and 22 mismatch decks of about 7 s each, on one thread per run, and are cached under build/gmid with the switch spread tables of the sizing, so only a fresh clone pays for them.
 
 ## 2 What the sign-off run holds
 
 The sign-off run of section 1 checks the op-amp's layout (DRC, LVS and extraction), runs loopgain, offset and toggle on the extracted op-amp and the pixel's eta, ramp, psi, harmonic, startup and supply benches on its schematic at the five corners, the offset and psi benches over 20 mismatch samples at tt, and the two planted faults. tail_halved rebuilds and extracts the op-amp and runs the gain row, and c1_shrunk rebuilds the pixel's schematic and runs the eta row.
 
-`make pvt` (outside CI) at commit 3dad167, with `JOBS=6` on six cores, took 1,292 s in all: every bench at the 33 corners, the psi bench over 60 samples and the offset bench over 20 and 60. The run at commit 50a821b took 1,549 s. `make convergence JOBS=7` took 350 s on seven cores.
+`make pvt` (outside CI) at commit b0b10c8, with `JOBS=6` on six cores beside a CI run, took 1825 s of spec: every bench at the 33 corners, the psi bench over 60 samples at tt and 20 at the slow crossing, and the offset bench over 20 and 60. `make slow-mc` runs the psi bench at ss_cold over the 20 seeds of the rejection_mc row, 21 runs, in about 7 minutes on six cores. `make convergence JOBS=7` took 350 s on seven cores at commit 50a821b.
