@@ -732,12 +732,13 @@ switch resistance is run in ngspice at each candidate width
 the body at vss, so the body effect at vref is included. A second run per
 corner and vref puts 64 instances of each width in the corner's mismatch
 section (seed 1), and a weak switch is taken as exp(mean + 3.5 sigma) of
-log R. At ss_cold and 0.68 V the same run at 3 sigma gave 480 kohm at
-0.5 um, 77 kohm at 0.75 um and 47.5 kohm at 1 um. The weak switch is held
-to the same 50 dB as the typical one. A first version held it to the row's
-40 dB, which gave 0.75 um switches for the reference, and its least sample
-at ss_cold read 42.8 dB, with S1 of sample 15 far weaker than the rest. At
-1 um the least sample reads 51.7 dB.
+log R. At ss_cold and 0.68 V the weak 1 um switch is 47.6 kohm against
+17.0 kohm typical, and a second draw of 64 instances (seed 2) lands within
+25% of it (tests/test_operating.py). The weak switch is held to the same
+50 dB as the typical one. A first version held it to the row's 40 dB, which
+gave 0.75 um switches for the reference, and its least sample at ss_cold
+read 42.8 dB, with S1 of sample 15 far weaker than the rest. With 1 um the
+least sample reads 52.8 dB (``make slow-mc`` at commit 8a1093e).
 
 The rejection is predicted by gmci.cycles, a linear network of the pixel
 solved phase by phase with the matrix exponential: node in with Cdet, Cp and
