@@ -17,9 +17,9 @@ A user can do the following today.
 | `gmci prove CASE` | the case's eta, PSI gain, one-sided swing and f response predicted against its benches on the schematic at tt, within 10%, its 2f output at least 30 dB below f, and its rejection at tt and ss_cold at least 40 dB and at most 3 dB below the prediction |
 | `gmci windows CASE` | the transmission window of a case as a PNG, and its responses at f, 2f and 3f |
 | `gmci_opamp` | sign-off through DRC, LVS and extraction, with the benches loopgain, offset and toggle |
-| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples at tt and, in a row of the project's own, at ss_cold; every transient bench stops a run in which the op-amp's node yz leaves -0.5 V to VDD + 0.5 V |
+| benches psi, eta, ramp, harmonic, startup and supply | the pixel's rows on the schematic at the five corners, and the rejection over 20 mismatch samples at tt; every transient bench stops a run in which the op-amp's node yz leaves -0.5 V to VDD + 0.5 V |
 | `make convergence` | each transient bench at tt and at its worst corner against ten times tighter numerics, on the run decks of the last sign-off (doc/pixel.rst, section 6) |
-| `make pvt` | the benches over the full PVT set, outside CI |
+| `make pvt`, `make slow-mc` | the benches over the full PVT set, and the psi bench over the 20 mismatch samples at ss_cold, both outside CI |
 
 The parts below are not built yet. Each stands in signoff/pending, which CI prints.
 
