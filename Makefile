@@ -9,7 +9,7 @@ PYTEST  := $(VENV)/bin/pytest
 CASE    ?= reference
 JOBS    ?= 2
 
-.PHONY: all venv reference tables netlist benches layout test pytest signoff pvt slow-mc convergence clean
+.PHONY: all venv reference reference-sizing tables netlist benches layout test pytest signoff pvt slow-mc convergence clean
 
 all: reference
 
@@ -42,6 +42,12 @@ benches: venv
 
 layout: venv
 	$(GMCI) layout $(CASE)
+
+# Size the reference case and commit it as the signed-off sizing; gmci size
+# itself writes only under build/
+reference-sizing: tables
+	$(GMCI) size tests/cases/reference.toml
+	cp build/reference/sizing.toml design/reference/sizing.toml
 
 # Copy freshly rendered reference benches over the committed ones
 update-benches: benches

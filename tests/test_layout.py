@@ -8,9 +8,9 @@ import gdstk
 import pytest
 
 from gmci import design
-from gmci import sizing as sizing_module
 from gmci.layout import opamp
 from gmci.layout.primitives import LAYER, TEXT
+from gmci.opamp import PAIR_FINGERS
 from runs import reference
 
 
@@ -102,4 +102,4 @@ def test_eight_fingers_cross():
 
 
 def test_sizing_offers_only_pairs_that_cross():
-    assert all(fingers % 4 == 0 for fingers in sizing_module.PAIR_FINGERS)
+    assert all(fingers % 4 == 0 for fingers in PAIR_FINGERS)

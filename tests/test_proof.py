@@ -8,14 +8,15 @@ import re
 
 import pytest
 
-from gmci import cases, design, netlist, proof, sizing
+from gmci import cases, design, netlist, proof
 from gmci.cli import main as gmci
+from gmci.technology import technology
 from test_ramp import good_ramps
 
 
 @pytest.fixture(scope="session")
 def tech():
-    return sizing.technology()
+    return technology()
 
 
 # =============================================================================
@@ -86,16 +87,16 @@ def test_window_response_by_hand(amplitude):
 
 
 def test_harmonic_amplitude_is_a_quarter_of_the_swing():
-    # reference: 0.25 x 0.603231 V x 0.6132 pF / (0.883572 x 0.49683 ms)
-    # = 210.66 pA, whose f response is 0.15081 V
+    # reference: 0.25 x 0.679376 V x 0.613901 pF / (0.884584 x 0.49683 ms)
+    # = 237.25 pA, whose f response is 0.16984 V
     sized = design.load_sizing(design.sizing_path("reference"))
     amplitude = netlist.harmonic_amplitude(sized["case"], sized["predicted"])
-    assert amplitude == pytest.approx(210.66e-12, rel=1e-4)
+    assert amplitude == pytest.approx(237.25e-12, rel=1e-4)
     predicted = sized["predicted"]
     f_response, _ = proof.window_responses(cases.load_case("reference"), predicted["eta"],
                                            predicted["c2_pf"] * 1e-12, amplitude)
     assert f_response == pytest.approx(0.25 * predicted["swing_v"], rel=1e-6)
-    assert f_response == pytest.approx(0.15081, rel=1e-4)
+    assert f_response == pytest.approx(0.16984, rel=1e-4)
 
 
 @pytest.mark.parametrize("swing", [0.0, -0.6, float("nan")])
@@ -150,7 +151,7 @@ MET = proof.Proof("reference", (proof.Pair("eta", 1.0, 1.0, ""),), 1e-3, 0.0, 40
 def test_prove_exits_on_the_verdict(monkeypatch, capsys, result, status):
     asked = []
 
-    def prove(case, keep=None):
+    def prove(case, keep=None, report=None):
         asked.append((case.name, keep))
         return result
 
@@ -166,22 +167,19 @@ def test_prove_exits_on_the_verdict(monkeypatch, capsys, result, status):
 # The committed cases at tt and ss_cold, and the slow case's PSI bench at 125 C
 # =============================================================================
 
-def swing_miss(predicted, simulated):
-    # The swing is predicted from the sink's Vdsat, which stops short of where
-    # the stepped ramp leaves its 0.5% fit. Its fix is the prediction's own
-    # work, so the tolerance stays at 10%.
-    error = (simulated - predicted) / predicted
+def rejection_miss(corner, predicted, simulated):
     return pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason=f"swing below reset: {predicted:.3f} V predicted from the sink's Vdsat, "
-               f"{simulated:.3f} V read by the stepped ramp at tt, {simulated - predicted:.3f} V "
-               f"more and {error:.1%} off, past the proof's 10%")
+        reason=f"rejection at {corner}: {predicted:.2f} dB predicted by the per-phase model, "
+               f"{simulated:.2f} dB read by the psi bench, {predicted - simulated:.2f} dB "
+               f"short, past the proof's 3 dB")
 
 
-CASES = [pytest.param("reference", marks=swing_miss(0.60323, 0.67417)),
-         pytest.param("fast_bright", marks=swing_miss(0.60323, 0.67325)),
-         pytest.param("slow_dim", marks=swing_miss(0.60323, 0.67312)),
-         pytest.param("bright_6na_c2", marks=swing_miss(0.60323, 0.67384))]
+# low_rd is the 50 Mohm detector of the design review (findings M3 and M5), and
+# bright_6na the 6 nA, 40 kHz case with 1 us dead times (finding M1)
+CASES = [pytest.param("reference"), pytest.param("fast_bright"), pytest.param("slow_dim"),
+         pytest.param("low_rd"),
+         pytest.param("bright_6na", marks=rejection_miss("tt", 86.27, 80.05))]
 
 
 @pytest.fixture(scope="module")
@@ -203,16 +201,23 @@ def test_proof_of_a_committed_case(name, proved):
     assert result.met, result.report()
 
 
-@pytest.mark.parametrize("name", ["reference", "fast_bright", "slow_dim", "bright_6na_c2"])
-def test_proof_of_a_committed_case_but_its_swing(name, proved):
-    # every figure but the listed swing holds, so a second miss is not hidden
+@pytest.mark.parametrize("name", ["reference", "fast_bright", "slow_dim", "low_rd", "bright_6na"])
+def test_proof_of_a_committed_case_but_its_listed_miss(name, proved):
+    # every figure but the listed rejection at tt holds, so a second miss is not hidden
     result = proved(name)
-    others = [pair for pair in result.pairs if pair.name != "swing below reset"]
-    assert len(others) == len(result.pairs) - 1
-    assert all(pair.met for pair in others), result.report()
+    assert all(pair.met for pair in result.pairs), result.report()
     assert result.harmonic_met, result.report()
     assert [rejection.corner for rejection in result.rejections] == ["tt", "ss_cold"]
-    assert all(rejection.met for rejection in result.rejections), result.report()
+    held = [rejection for rejection in result.rejections
+            if not (name == "bright_6na" and rejection.corner == "tt")]
+    assert all(rejection.met for rejection in held), result.report()
+
+
+@pytest.mark.parametrize("name", ["reference", "fast_bright", "slow_dim", "low_rd", "bright_6na"])
+def test_swing_within_3_percent(name, proved):
+    # design review, finding M5: the swing from the op-amp's DC transfer
+    swing = next(pair for pair in proved(name).pairs if pair.name == "one-sided swing")
+    assert swing.error <= 0.03, swing
 
 
 def test_slow_case_psi_at_125_c(tech):

@@ -672,30 +672,30 @@ def test_harmonic_amplitude_by_hand():
     # A sine from phase 0 at the start of tau1 collects (1 - cos 0.9 pi) / w in
     # tau1 and (cos 1.9 pi - cos pi) / w less in tau3, 2 (1 + cos 0.1 pi) / w a
     # cycle, so 16 cycles give 0.496832 ms of charge gain per ampere, 1.2% under
-    # the window's 16 x 4 sin(0.45 pi) / w. A quarter of the 0.603231 V swing
-    # is 150.808 mV, which with eta 0.883572 and C2 0.6132 pF takes
-    # 150.808 mV x 0.6132 pF / (0.883572 x 0.496832 ms) = 210.656 pA.
+    # the window's 16 x 4 sin(0.45 pi) / w. A quarter of the 0.679376 V swing
+    # is 169.844 mV, which with eta 0.884584 and C2 0.613901 pF takes
+    # 169.844 mV x 0.613901 pF / (0.884584 x 0.496832 ms) = 237.246 pA.
     omega = 2 * math.pi * 20e3
     in_phase = 16 * 2 * (1 + math.cos(0.1 * math.pi)) / omega
     assert in_phase == pytest.approx(0.496832e-3, rel=1e-6)
     assert 16 * 4 * math.sin(0.45 * math.pi) / omega / in_phase == pytest.approx(1.01247, rel=1e-5)
-    amplitude = 0.25 * 0.603231 * 0.6132e-12 / (0.883572 * in_phase)
-    assert amplitude == pytest.approx(210.656e-12, rel=1e-5)
+    amplitude = 0.25 * 0.679376 * 0.613901e-12 / (0.884584 * in_phase)
+    assert amplitude == pytest.approx(237.246e-12, rel=1e-5)
 
     sizing = reference()
     assert netlist.harmonic_amplitude(sizing["case"], sizing["predicted"]) == \
         pytest.approx(amplitude, rel=1e-5)
     text = bench("harmonic")
     assert params(text)["signal"] == pytest.approx(amplitude, rel=1e-5)
-    assert echoed(text, "amplitude_pa") == pytest.approx(210.656, rel=1e-5)
-    assert echoed(text, "f_expected_uv") == pytest.approx(150808, abs=1)
+    assert echoed(text, "amplitude_pa") == pytest.approx(237.246, rel=1e-5)
+    assert echoed(text, "f_expected_uv") == pytest.approx(169844, abs=1)
 
 
 def test_harmonic_sources_by_hand():
-    # 210.7 pA at 20 kHz and 40 kHz, offset by its own amplitude, phase from the
+    # 237.2 pA at 20 kHz and 40 kHz, offset by its own amplitude, phase from the
     # start of the first tau1 at 10 + 0.2 = 10.2 us
     text = bench("harmonic")
-    assert params(text)["signal"] == pytest.approx(210.656e-12, rel=1e-4)
+    assert params(text)["signal"] == pytest.approx(237.246e-12, rel=1e-4)
     assert sines(text) == {"on_f": pytest.approx((20e3, 10.2e-6, 0.0)),
                            "on_2f0": pytest.approx((40e3, 10.2e-6, 0.0)),
                            "on_2f90": pytest.approx((40e3, 10.2e-6, 90.0))}
@@ -728,7 +728,7 @@ def test_harmonic_sweeps_light_one_source_each():
 def test_harmonic_windows_by_hand():
     # Per cycle, a sine at f from the start of tau1 carries (1 - cos 0.9 pi) / w
     # in tau1 and -(1 + cos 0.1 pi) / w in tau3, so 2 (1 + cos 0.1 pi) / w =
-    # 31.052 us net, with w = 2 pi 20 kHz: 6.5413e-15 C at 210.656 pA. At 2f,
+    # 31.052 us net, with w = 2 pi 20 kHz: 7.367e-15 C at 237.246 pA. At 2f,
     # tau1 + tau2 is one whole period, so tau1 and tau3 carry the same charge
     # in either phase.
     case = reference()["case"]
@@ -741,7 +741,7 @@ def test_harmonic_windows_by_hand():
             current = signal * (1 + np.sin(2 * np.pi * frequency * t + math.radians(phase)))
             return np.trapezoid(current, t)
         net = charge(0, tau1) - charge(tau1 + tau2, tau1 + tau2 + tau3)
-        wanted = 6.5413e-15 if gate == "on_f" else 0.0
+        wanted = 7.367e-15 if gate == "on_f" else 0.0
         assert net == pytest.approx(wanted, abs=0.001e-15), gate
 
 
@@ -881,8 +881,8 @@ def test_dead_pixel_reads_far_below_the_row(harmonic_runs):
 def test_predicted_pixel_by_hand(harmonic_runs):
     values, figures = harmonic_runs["predicted"]
     assert one(figures, "f_uv") == pytest.approx(harmonic_hand(*values)["f_uv"], rel=3e-4)
-    assert one(figures, "f_expected_uv") == pytest.approx(150808, abs=1)
-    assert one(figures, "amplitude_pa") == pytest.approx(210.656, abs=1e-3)
+    assert one(figures, "f_expected_uv") == pytest.approx(169844, abs=1)
+    assert one(figures, "amplitude_pa") == pytest.approx(237.246, abs=1e-3)
 
 
 def test_predicted_pixel_meets_the_expected_f_response(harmonic_runs):

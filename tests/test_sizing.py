@@ -6,18 +6,22 @@ import dataclasses
 import hashlib
 import math
 import re
+import shutil
 
 import pytest
 
-from gmci import cases, design, gmid, netlist, operating, passives, sizing, spice
+from gmci import (cases, cycles, design, gmid, netlist, operating, passives, pixel, sizing,
+                  sizing_file, spice, theory)
 from gmci.cli import main as gmci
+from gmci.opamp import opamp_devices
+from gmci.technology import technology
 
 CHARGE = 1.602176634e-19
 
 
 @pytest.fixture(scope="session")
 def tech():
-    return sizing.technology()
+    return technology()
 
 
 @pytest.fixture(scope="session")
@@ -46,16 +50,73 @@ def variant(tmp_path, name, **changes):
 # =============================================================================
 
 def test_c1_from_eta_by_hand(reference, tech):
-    # eta of 0.87 at the low MiM corner: C1 >= 0.87 / 0.13 x (0.2 + 0.06) pF = 1.740 pF.
-    # Low MiM: 1.78 fF/um2, sides grown by 0.055 um. Two units of 30 um at most:
-    # side = sqrt(1.740 pF / 2 / 1.78 fF/um2) - 0.055 = 22.05 um, so 22.06 on the grid.
-    # Nominal: 2 x 2.0 fF/um2 x (22.06 + 0.15)^2 = 1.973 pF.
-    case, opamp, pixel = reference
-    assert 0.87 / 0.13 * 0.26e-12 == pytest.approx(1.740e-12, rel=1e-3)
-    assert (pixel.c1_units, pixel.c1_side) == (2, 22.06)
-    assert pixel.c1 == pytest.approx(2 * 2.0e-15 * (22.06 + 0.15) ** 2, rel=2e-3)
-    assert pixel.figures["eta_low_mim"] == pytest.approx(0.870, abs=1e-3)
-    assert pixel.figures["eta_low_mim"] >= sizing.ETA_ROW
+    # eta of 0.87 at the low MiM corner as the eta bench reads it. The packet
+    # flows from 12.2 to 12.7 us and the bench reads until 15.2 us, while Rd of
+    # 1 Gohm drains node in through (C1 + Cdet + Cp), about 2.0 ms: 0.14% is lost.
+    # So C1 >= 0.8712 / 0.1288 x 0.26 pF = 1.758 pF at the low corner, in two
+    # units: side = sqrt(1.758 pF / 2 / 1.78 fF/um2) - 0.055 um = 22.17 um.
+    case, opamp, sized = reference
+    low = tech.mim["low"]
+    ctot = 1.758e-12 + 0.26e-12
+    drained = math.exp(-2.75e-6 / (1e9 * ctot))
+    assert 1 - drained == pytest.approx(0.0014, abs=1e-4)
+    assert 0.87 / drained / (1 - 0.87 / drained) * 0.26e-12 == pytest.approx(1.758e-12, rel=2e-3)
+    assert sized.c1_units == 2 and sized.c1_side == pytest.approx(22.17, abs=0.02)
+
+    # and one grid step less would miss it
+    def bench(side):
+        c1 = low.capacitance(side, side, 2)
+        return pixel.eta_bench(theory.injection_efficiency(c1, 0.2e-12, 60e-15), case,
+                               c1 + 0.26e-12)
+    assert bench(sized.c1_side) >= 0.87 > bench(round(sized.c1_side - 0.01, 6))
+    assert sized.figures["eta_low_mim"] >= pixel.ETA_ROW
+
+
+def test_eta_bench_packet_matches_the_template():
+    text = netlist.render_bench("eta", design.load_sizing(design.sizing_path("reference")),
+                                "test")
+    packet = re.search(r"pwl\(0 0 ([\d.]+)u 0 [\d.]+u \{packet\}\s*\+\s*([\d.]+)u", text)
+    window = re.search(r"meas tran charge_packet integ i\(Vpin\) from=[\d.]+u to=([\d.]+)u", text)
+    assert packet and window
+    assert (float(packet.group(1)), float(packet.group(2))) == pixel.ETA_PACKET_US
+    assert float(window.group(1)) == pixel.ETA_WINDOW_END_US
+
+
+def test_rd_drains_the_signal_by_hand(tech):
+    # A 50 Mohm detector on 0.2 pF, Cp 60 fF and C1 2.4 pF (2.66 pF, 133 us):
+    # a 22.5 us window keeps about 1 - 22.5 / (2 x 133) = 91.5% of its charge
+    # (92.0% with the exponential), and the per-phase network loses the same
+    # share of V_A - V_B.
+    rd, ctot = 50e6, 2.4e-12 + 0.26e-12
+    assert pixel.kept(22.5e-6, rd, ctot) == pytest.approx(1 - 22.5e-6 / (2 * rd * ctot),
+                                                          abs=6e-3)
+    assert pixel.kept(22.5e-6, rd, ctot) == pytest.approx(0.920, abs=1e-3)
+    timing = theory.Timing(22.5e-6, 2.5e-6, 22.5e-6, 2.5e-6, 64)
+
+    def gain(resistance):
+        network = cycles.Network(c1=2.4e-12, c2=0.62e-12, cdet=0.2e-12, cp=60e-15, r1=5e3,
+                                 r2=5e3, r3=5e3, a0=1e4, gbw=3e6, rd=resistance, bias=0.1)
+        return cycles.rejection(network, timing, 20e-12, 1e-9).rejection.signal_gain
+
+    assert gain(rd) / gain(math.inf) == pytest.approx(pixel.kept(22.5e-6, rd, ctot), rel=0.01)
+
+
+def test_bias_current_adds_to_the_background():
+    case = cases.load_case("reference")
+    assert pixel.background(case) == pytest.approx(1e-9 + 0.1 / 1e9, rel=1e-12)
+    bright = dataclasses.replace(case, rd=50e6)
+    assert pixel.background(bright) == pytest.approx(3e-9, rel=1e-12)
+
+
+def test_low_rd_case_grows_c1_and_predicts_its_loss(tech):
+    low_rd = cases.load_case("low_rd")
+    opamp, sized = sizing.size(low_rd, tech)
+    figures = sized.figures
+    assert figures["eta_bench"] >= 0.87
+    assert figures["eta"] > 0.89
+    ctot = sized.c1 + low_rd.cdet + pixel.CP
+    assert figures["signal_kept"] == pytest.approx(pixel.kept(22.5e-6, 50e6, ctot), rel=1e-9)
+    assert figures["background_total_na"] == pytest.approx(3.0, rel=1e-9)
 
 
 def test_c2_from_the_one_sided_well_by_hand(reference, tech):
@@ -66,31 +127,32 @@ def test_c2_from_the_one_sided_well_by_hand(reference, tech):
     #   S2 and S3 turning off  64 x 0.06 fC x 1.0 / 0.5  =   7.68 fC at 1.0 um
     # and, in proportion to C1 / C2, the pumped offsets
     #   64 x (residual + 0.04 mV) + 3.5 x sigma of the reversing offset.
-    case, opamp, pixel = reference
-    figures = pixel.figures
-    injection = 64 * 0.06e-15 * pixel.switch_width / 0.5
-    assert pixel.switch_width == 1.0 and injection == pytest.approx(7.68e-15)
+    case, opamp, sized = reference
+    figures = sized.figures
+    assert figures["c2_bound"] == "below"
+    injection = 64 * 0.06e-15 * sized.switch_width / 0.5
+    assert sized.switch_width == 1.0 and injection == pytest.approx(7.68e-15)
     charge = (1e6 * CHARGE + figures["leakage_pa_hot"] * 1e-12 * 64 * 50e-6 + 32 * 0.125e-15
               + injection)
     pumped = 64 * (figures["residual_mv_3p5sigma"] + 0.04) * 1e-3 \
         + 3.5 * figures["reversing_sigma_mv"] * 1e-3
     room = figures["vref_v"] - 0.15
-    low = tech.mim["low"].capacitance(pixel.c2_side, pixel.c2_side, pixel.c2_units)
-    need = charge / low + pixel.c1 / pixel.c2 * pumped
+    low = tech.mim["low"].capacitance(sized.c2_side, sized.c2_side, sized.c2_units)
+    need = charge / low + sized.c1 / sized.c2 * pumped
     assert need <= room
     assert need == pytest.approx(figures["need_below_v"], rel=1e-6)
 
     # one grid step less would not hold it
-    smaller = round(pixel.c2_side - sizing.GRID, 6)
-    low_smaller = tech.mim["low"].capacitance(smaller, smaller, pixel.c2_units)
-    nominal_smaller = tech.mim["nom"].capacitance(smaller, smaller, pixel.c2_units)
-    assert charge / low_smaller + pixel.c1 / nominal_smaller * pumped > room
+    smaller = round(sized.c2_side - pixel.GRID, 6)
+    low_smaller = tech.mim["low"].capacitance(smaller, smaller, sized.c2_units)
+    nominal_smaller = tech.mim["nom"].capacitance(smaller, smaller, sized.c2_units)
+    assert charge / low_smaller + sized.c1 / nominal_smaller * pumped > room
 
-    # the storage well is C2 times the one-sided swing, which reaches the sink's
-    # Vdsat (0.075 V at tt, so about 0.605 V below a reset level of 0.68 V)
+    # the storage well is C2 times the one-sided swing that the ramp bench reads
     assert figures["room_below_v"] == pytest.approx(room, abs=1e-12)
-    assert figures["swing_v"] == pytest.approx(0.605, abs=0.01)
-    assert figures["well_e"] == pytest.approx(pixel.c2 * figures["swing_v"] / CHARGE, rel=1e-9)
+    assert figures["well_e"] == pytest.approx(sized.c2 * figures["swing_v"] / CHARGE, rel=1e-9)
+    assert figures["swing_v_least"] == min(figures[f"swing_v_{corner}"]
+                                           for corner in tech.corners)
     assert figures["well_e_least"] > 1e6
 
 
@@ -132,28 +194,28 @@ def test_predicted_gain_by_hand(reference, tech):
     # of the tables at each device's current and Vds. The bias is PTAT, so
     # its 0.5 uA at 27 C grows with absolute temperature. The least gain is
     # at ss_hot, about 39.7 dB in the first stage and 80.8 dB in all.
-    case, opamp, pixel = reference
-    devices = sizing.opamp_devices(opamp, tech)
-    gains = {corner: hand_gain(devices, corner, settings, opamp.ibias, pixel.vref)
+    case, opamp, sized = reference
+    devices = opamp_devices(opamp, tech)
+    gains = {corner: hand_gain(devices, corner, settings, opamp.ibias, sized.vref)
              for corner, settings in tech.corners.items()}
     db = {corner: 20 * math.log10(gain) for corner, (_, gain) in gains.items()}
     least = min(db, key=db.get)
     assert least == "ss_hot"
     assert 20 * math.log10(gains[least][0]) == pytest.approx(39.7, abs=0.5)
-    assert pixel.figures["gain_db_least"] == pytest.approx(db[least], abs=1.0)
+    assert sized.figures["gain_db_least"] == pytest.approx(db[least], abs=1.0)
     for corner in tech.corners:
-        assert pixel.figures[f"gain_db_{corner}"] == pytest.approx(db[corner], abs=1.0)
+        assert sized.figures[f"gain_db_{corner}"] == pytest.approx(db[corner], abs=1.0)
         assert opamp.first_gain_db[corner] == pytest.approx(
             20 * math.log10(gains[corner][0]), abs=1.0)
 
 
 def test_vref_keeps_the_tail_and_the_switches(reference, tech):
-    case, opamp, pixel = reference
-    vref = pixel.figures["vref_v"]
+    case, opamp, sized = reference
+    vref = sized.figures["vref_v"]
     assert vref >= opamp.vref_needed - 1e-9
-    worst = max(sizing._switch_resistance(tech, corner, pixel.switch_width, vref)
+    worst = max(pixel.switch_resistance(tech, corner, sized.switch_width, vref)
                 for corner in tech.corners)
-    assert sizing.SETTLE_TAUS * 2 * worst * pixel.c1 <= case.tau4
+    assert pixel.SETTLE_TAUS * 2 * worst * sized.c1 <= case.tau4
 
 
 # =============================================================================
@@ -168,7 +230,7 @@ def test_switch_resistance_against_a_dc_run_of_the_switch_alone(tech):
         "Xs d g s 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29",
         ".control", "op", "let r = 0.5m/(-i(Vd))", "echo \"r = $&r\"", ".endc", ".end"])
     direct = spice.values(spice.run(spice.compose(deck, "ss", 1.62, -40.0)), "r")[0]
-    table = sizing._switch_resistance(tech, "ss_cold", 1.0, 0.70)
+    table = pixel.switch_resistance(tech, "ss_cold", 1.0, 0.70)
     assert table == pytest.approx(direct, rel=0.01)
     # the narrow device is far weaker than the 2 um tables scaled to its width
     assert 15e3 < table < 40e3
@@ -177,14 +239,14 @@ def test_switch_resistance_against_a_dc_run_of_the_switch_alone(tech):
 @pytest.mark.parametrize("width, vref", [(0.6, 0.70), (1.0, 0.95), (1.0, 0.35)])
 def test_switch_outside_its_table_fails(tech, width, vref):
     with pytest.raises(ValueError, match="width|vref"):
-        sizing._switch_resistance(tech, "tt", width, vref)
+        pixel.switch_resistance(tech, "tt", width, vref)
 
 
 def test_weak_switch_is_weaker_and_narrows_with_width(tech):
     settings = tech.corners["ss_cold"]
     weak = [operating.weak_switch_resistance(settings, width, 0.70)
             for width in operating.SWITCH_WIDTHS]
-    typical = [sizing._switch_resistance(tech, "ss_cold", width, 0.70)
+    typical = [pixel.switch_resistance(tech, "ss_cold", width, 0.70)
                for width in operating.SWITCH_WIDTHS]
     assert all(w > t for w, t in zip(weak, typical))
     spread = [w / t for w, t in zip(weak, typical)]
@@ -192,153 +254,225 @@ def test_weak_switch_is_weaker_and_narrows_with_width(tech):
 
 
 def test_reference_rejection_at_every_corner(reference):
-    case, opamp, pixel = reference
-    figures = pixel.figures
+    case, opamp, sized = reference
+    figures = sized.figures
     corners = [key for key in figures if key.startswith("rejection_db_")
                and key != "rejection_db_weak_switch"]
     assert len(corners) == 5
     assert figures["rejection_db"] == min(figures[key] for key in corners)
-    assert figures["rejection_db"] >= sizing.REJECTION_DESIGN
-    assert figures["rejection_db_weak_switch"] >= sizing.REJECTION_DESIGN
+    assert figures["rejection_db"] >= pixel.REJECTION_DESIGN
+    assert figures["rejection_db_weak_switch"] >= pixel.REJECTION_DESIGN
     assert figures["weak_switch_corner"] == "ss_cold"
 
 
 def fake_rejections(values, weak=80.0):
-    """A stand-in for the per-phase model: rejections by corner from a width."""
+    """A stand-in for the per-phase model: rejections by corner from a width and C2."""
     def rejections(case, tech, timing, c1_sizes, caps, width, vref, responses, cp):
-        nominal = {corner: stand_in(values(width).get(corner, 80.0)) for corner in tech.corners}
-        spread = {corner: stand_in(weak) for corner in tech.corners}
+        found = values(width, caps.c2)
+        nominal = {corner: stand_in(found.get(corner, 80.0)) for corner in tech.corners}
+        spread = {corner: stand_in(found.get("weak", weak)) for corner in tech.corners}
         return nominal, spread
     return rejections
 
 
 def stand_in(db):
-    rejection = sizing.theory.Rejection(db, 1.0, 1.0, 1.0, 1.0, False)
-    return sizing.cycles.Result(rejection, sizing.cycles.Drops(0.0, 0.0, 0.0, 0.0), 0.0)
+    rejection = theory.Rejection(db, 1.0, 1.0, 1.0, 1.0, False)
+    return cycles.Result(rejection, cycles.Drops(0.0, 0.0, 0.0, 0.0), 0.0)
 
 
 @pytest.mark.parametrize("worst, other", [("ss_cold", "tt"), ("tt", "ss_cold")])
 def test_switches_grow_until_the_least_corner_reaches_50_db(monkeypatch, tech, worst, other):
     # 49.99 dB at the worst corner below 1.5 um, 50.01 dB from there on
-    def values(width):
+    def values(width, c2):
         return {worst: 50.01 if width >= 1.5 else 49.99, other: 70.0}
-    monkeypatch.setattr(sizing, "_rejections", fake_rejections(values))
-    opamp, pixel = sizing.size(cases.load_case("reference"), tech)
-    assert pixel.switch_width == 1.5
-    assert pixel.figures["rejection_corner"] == worst
-    assert pixel.figures["rejection_db"] == 50.01
+    monkeypatch.setattr(sizing, "rejections", fake_rejections(values))
+    opamp, sized = sizing.size(cases.load_case("reference"), tech)
+    assert sized.switch_width == 1.5
+    assert sized.figures["rejection_corner"] == worst
+    assert sized.figures["rejection_db"] == 50.01
+
+
+def test_c2_grows_for_the_rejection_after_the_widest_switch(monkeypatch, tech):
+    # 50.01 dB only once C2 passes 0.9 pF: every width is tried at the least
+    # C2 first, then C2 grows by 1.25 and the narrowest switches come back
+    def values(width, c2):
+        return {"ss_cold": 50.01 if c2 > 0.9e-12 else 49.99}
+    monkeypatch.setattr(sizing, "rejections", fake_rejections(values))
+    opamp, sized = sizing.size(cases.load_case("reference"), tech)
+    assert sized.c2 > 0.9e-12 and sized.figures["c2_growth"] == pytest.approx(1.25 ** 2)
+    assert sized.switch_width == 0.5
+    assert opamp.ibias == pytest.approx(0.5e-6)
 
 
 @pytest.mark.parametrize("weak, width", [(50.01, 0.5), (49.99, None)])
 def test_weak_switch_just_inside_and_past_50_db(monkeypatch, tech, weak, width):
-    monkeypatch.setattr(sizing, "_rejections", fake_rejections(lambda width: {}, weak))
+    monkeypatch.setattr(sizing, "rejections", fake_rejections(lambda width, c2: {}, weak))
     case = cases.load_case("reference")
     if width is None:
-        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: .* 49\.99 dB with a "
-                                                     r"weak switch .* 4\.0 um wide"):
+        with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: the rejection reaches "
+                                                     r"80\.00 dB at \w+ and 49\.99 dB with a "
+                                                     r"weak switch .* 50 dB needed, with C2 = "):
             sizing.size(case, tech)
     else:
         assert sizing.size(case, tech)[1].switch_width == width
 
 
-def test_bright_dead_time_case_is_refused_naming_tau2(tech):
-    # 6 nA at 40 kHz with 1 us dead times: the dump has 0.8 us after the gap
+@pytest.mark.parametrize("first, second", [(49.0, 49.5), (49.5, 49.0)])
+def test_rejection_refusal_gives_the_closest_trial(monkeypatch, tech, first, second):
+    # two widths reach different rejections, in both orders; the refusal gives
+    # the better one and its sizes
+    def values(width, c2):
+        return {"ss_cold": first if width == 0.5 else second}
+    monkeypatch.setattr(sizing, "rejections", fake_rejections(values))
     with pytest.raises(design.SizingError) as refused:
-        sizing.size(cases.load_case("bright_6na"), tech)
+        sizing.size(cases.load_case("reference"), tech)
     message = str(refused.value)
-    assert message.startswith("timing.tau2_us: ")
-    assert "4.0 um wide" in message and "uA of op-amp bias" in message
-    # a linear dump leaves the background out of the refusal
-    assert "background" not in message
-    print(message)
+    assert "reaches 49.50 dB at ss_cold" in message
+    assert ("S1 to S3 0.5 um" in message) is (first == 49.5)
 
 
 def test_slewing_dump_names_the_background_too(monkeypatch, tech):
-    monkeypatch.setattr(sizing, "_dump_slews", lambda *args: True)
+    monkeypatch.setattr(sizing, "rejections", fake_rejections(lambda width, c2: {}, 49.0))
+    monkeypatch.setattr(sizing, "dump_slews", lambda *args: True)
     with pytest.raises(design.SizingError, match=r"^timing\.tau2_us, background\.current_na: "):
-        sizing.size(cases.load_case("bright_6na"), tech)
+        sizing.size(cases.load_case("reference"), tech)
 
 
 def test_dump_slews_just_past_the_slew_rate(reference, tech):
     # The dump's first rate is the step I tau1 / C2 times 2 pi GBW C2 / (C1 + C2),
     # and the op-amp slews at the least of its tail into Cc and its sink into
-    # the 0.5 pF load and C2, with the PTAT current of each corner.
-    case, opamp, pixel = reference
+    # the 0.5 pF load and C2, with the PTAT current of each corner. The current
+    # is the background and Vbias / Rd (0.1 nA).
+    case, opamp, sized = reference
     responses = {corner: (1e4, 2e6) for corner in tech.corners}
     currents = [opamp.ibias * tech.ptat_factor(corner) for corner in tech.corners]
-    slew = min(min(current / opamp.cc, current * opamp.sink_units / (0.5e-12 + pixel.c2))
+    slew = min(min(current / opamp.cc, current * opamp.sink_units / (0.5e-12 + sized.c2))
                for current in currents)
-    threshold = slew * (pixel.c1 + pixel.c2) / (case.tau1 * 2 * math.pi * 2e6)
+    threshold = slew * (sized.c1 + sized.c2) / (case.tau1 * 2 * math.pi * 2e6)
     assert 5e-9 < threshold < 50e-9
     for factor, slews in ((1.01, True), (0.99, False)):
-        bright = dataclasses.replace(case, background=threshold * factor)
-        assert sizing._dump_slews(bright, opamp, tech, pixel.c1, pixel.c2, responses) is slews
+        bright = dataclasses.replace(case, background=threshold * factor - 0.1e-9)
+        assert pixel.dump_slews(bright, opamp, tech, sized.c1, sized.c2, responses) is slews
 
 
 # =============================================================================
-# Refusals
+# C2 before a refusal
 # =============================================================================
 
-def test_large_detector_is_refused_naming_cdet(tmp_path, tech):
-    # C1 of 0.87 / 0.13 x 0.66 pF, with C2 and Cc, passes 2,800 um2 of MiM
-    case = variant(tmp_path, "large_detector", cdet_pf="0.6")
-    with pytest.raises(design.SizingError, match=r"detector\.cdet_pf"):
+def test_short_dump_grows_c2_to_settle_by_hand(tech):
+    # tau2 of 1.4 us: 7 (C1 + C2) / (2 pi GBW C2) <= 1.4 us at the least measured
+    # GBW gives C2 >= 7 C1 / (2 pi GBW 1.4 us - 7)
+    case = dataclasses.replace(cases.load_case("short_dump"), tau2=1.4e-6, tau4=3.6e-6)
+    opamp, sized = sizing.size(case, tech)
+    figures = sized.figures
+    gbw = figures["gbw_mhz_least"] * 1e6
+    assert figures["c2_bound"] == "settle"
+    assert sized.c2 >= 7 * sized.c1 / (2 * math.pi * gbw * 1.4e-6 - 7)
+    assert figures["dump_settle_us"] <= 1.4
+    smaller = round(sized.c2_side - pixel.GRID, 6)
+    c2 = tech.mim["nom"].capacitance(smaller, smaller, sized.c2_units)
+    assert pixel.settle_time(sized.c1, c2, gbw) > 1.4e-6
+
+
+def test_committed_short_dump_is_sized(reference, tech):
+    # the reference's C2 settles the dump in 2.05 us, where tau2 gives 2.0 us
+    assert 2.0 < reference[2].figures["dump_settle_us"] < 2.1
+    opamp, sized = sizing.size(cases.load_case("short_dump"), tech)
+    assert sized.figures["dump_settle_us"] <= 2.0
+    assert sized.c2 > reference[2].c2
+
+
+def test_dead_time_too_short_for_any_c2_names_tau2(tmp_path, tech):
+    # 0.5 us leaves 2 pi GBW tau2 below the 7 time constants, so no C2 settles
+    case = variant(tmp_path, "short_dump", tau_us=["22.5", "0.5", "22.5", "4.5"])
+    with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: C1, C2 and Cc take "
+                                                 r"[\d.]+ um2 of MiM, 2800 um2 are there"):
         sizing.size(case, tech)
 
 
-def test_detector_just_inside_is_sized(tmp_path, tech):
-    case = variant(tmp_path, "wide_detector", cdet_pf="0.5")
-    opamp, pixel = sizing.size(case, tech)
-    assert pixel.figures["mim_area_um2"] <= sizing.MIM_AREA
-
-
-def test_bright_case_is_refused_naming_background_or_tau1(tmp_path, tech):
-    # zigzag 0.87 x 30 nA x 22.5 us / 0.59 pF is about 1 V, more than the room above
-    case = variant(tmp_path, "bright", background_na="30")
-    with pytest.raises(design.SizingError, match=r"background\.current_na, timing\.tau1_us"):
-        sizing.size(case, tech)
-
-
-def test_short_dump_is_refused_naming_tau2(tmp_path, tech):
-    # At 1.3 us, 4 um switches reach 52.3 dB at ss_cold and 51.9 dB with a weak
-    # switch, and C2 grown to 0.724 pF for their leakage settles the dump to
-    # 0.1% in 1.27 us. At 1.2 us even 4 um switches leave 48.8 dB.
-    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.2", "22.5", "3.8"])
-    with pytest.raises(design.SizingError, match=r"^timing\.tau2_us: the rejection reaches "
-                                                 r"48\.8\d dB at ss_cold .* 4\.0 um wide"):
-        sizing.size(case, tech)
-    case = variant(tmp_path, "short_dump", tau_us=["22.5", "1.3", "22.5", "3.7"])
-    opamp, pixel = sizing.size(case, tech)
-    assert pixel.switch_width == 4.0
-    assert pixel.figures["dump_settle_us"] <= 1.3
-    assert pixel.figures["rejection_db"] >= sizing.REJECTION_DESIGN
-
-
-def test_dump_settling_just_past_tau2(monkeypatch, tmp_path, tech):
-    # With the per-phase model held at 80 dB the narrowest switches stay, C2 is
-    # 0.594 pF, and the dump settles to 0.1% in 1.47 us at the table's GBW:
-    # 1.4 us is refused and 1.5 us is sized.
-    monkeypatch.setattr(sizing, "_rejections", fake_rejections(lambda width: {}))
-    case = variant(tmp_path, "settle", tau_us=["22.5", "1.4", "22.5", "3.6"])
+def test_pinned_c2_that_misses_the_dump_names_the_override(tech):
     with pytest.raises(design.SizingError,
-                       match=r"^timing\.tau2_us: the dump settles to 0\.1% in 1\.47 us$"):
+                       match=r"^override\.c2_pf, timing\.tau2_us: with C2 = 1\.1 pF the dump "
+                             r"settles to 0\.1% in 1\.\d+ us, 1 us are there$"):
+        sizing.size(cases.load_case("bright_6na_c2"), tech)
+
+
+def test_bright_dead_time_case_grows_c2(tech):
+    # 6 nA at 40 kHz with 1 us dead times: C2 grows until the dump settles
+    opamp, sized = sizing.size(cases.load_case("bright_6na"), tech)
+    assert sized.figures["c2_bound"] == "settle"
+    assert sized.figures["dump_settle_us"] <= 1.0
+    assert sized.figures["rejection_db_weak_switch"] >= pixel.REJECTION_DESIGN
+
+
+# =============================================================================
+# Refusals and their fields
+# =============================================================================
+
+def test_50_hz_case_is_refused_naming_the_frequency_and_m(tech):
+    # 16.7 pA on vm at 125 C over 64 x 20 ms = 1.28 s needs about 21 pC below
+    # the reset level, some 45 pF of C2
+    with pytest.raises(design.SizingError) as refused:
+        sizing.size(cases.load_case("slow_50hz"), tech)
+    message = str(refused.value)
+    assert message.startswith("timing.f_khz, timing.m: C1, C2 and Cc take ")
+    assert "over the 1.28 s sweep" in message and "2800 um2 are there" in message
+    assert "detector.cdet_pf" not in message
+    assert not re.search(r"\d\.\d{6,}", message)
+
+
+@pytest.mark.parametrize("larger, smaller", [("timing.m", "detector.cdet_pf"),
+                                             ("detector.cdet_pf", "timing.m")])
+def test_area_refusal_names_the_largest_share(larger, smaller):
+    caps = pixel.Capacitors(1e-12, 20.0, 1, 0.9e-12, 10.0, 0.5, 0.5, 0.53, 0.5, 1e-6, 2e-6,
+                            1e-12, 1e-14, "below", 3000.0, {larger: 1500.0, smaller: 1000.0})
+    case = cases.load_case("reference")
+    fields, text = pixel.area_refusal(caps, case)
+    assert fields == larger
+    assert "3000.0 um2 of MiM, 2800 um2 are there" in text and "1500 um2" in text
+
+
+# The bounds below were found by halving the interval of each field on the
+# reference case: Cdet at 0.509 pF (MiM for C1 and C2) and the background at
+# 108 nA (C2 for the zigzag above the reset level)
+@pytest.mark.parametrize("cdet, sized", [("0.505", True), ("0.515", False)])
+def test_detector_just_inside_and_past_the_mim(tmp_path, tech, cdet, sized):
+    case = variant(tmp_path, "large_detector", cdet_pf=cdet)
+    if sized:
+        assert sizing.size(case, tech)[1].figures["mim_area_um2"] <= pixel.MIM_AREA
+    else:
+        with pytest.raises(design.SizingError, match=r"^detector\.cdet_pf: "):
+            sizing.size(case, tech)
+
+
+@pytest.mark.parametrize("background, sized", [("107", True), ("109", False)])
+def test_background_just_inside_and_past_the_zigzag(tmp_path, tech, background, sized):
+    case = variant(tmp_path, "bright", background_na=background)
+    if sized:
+        assert sizing.size(case, tech)[1].figures["c2_bound"] == "above"
+    else:
+        with pytest.raises(design.SizingError,
+                           match=r"^background\.current_na, timing\.tau1_us: "):
+            sizing.size(case, tech)
+
+
+def test_bias_zigzag_names_the_detector(tmp_path, tech):
+    # 5.5 V across 0.05 Gohm is 110 nA into node in, beside a background of 1 nA
+    case = variant(tmp_path, "biased", rd_gohm="0.05", bias_v="5.5", background_na="1")
+    with pytest.raises(design.SizingError, match=r"^detector\.bias_v, detector\.rd_gohm: "):
         sizing.size(case, tech)
-    case = variant(tmp_path, "settle", tau_us=["22.5", "1.5", "22.5", "3.5"])
-    opamp, pixel = sizing.size(case, tech)
-    assert pixel.switch_width == 0.5
-    assert 1.4 < pixel.figures["dump_settle_us"] <= 1.5
 
 
 def test_refused_case_writes_nothing(tmp_path, monkeypatch, tech, capsys):
+    case = variant(tmp_path, "bright", background_na="120")
     monkeypatch.setattr(design, "ROOT", tmp_path)
-    case = variant(tmp_path, "bright", background_na="30")
     assert gmci(["size", str(case.source)]) == 2
     assert "background.current_na" in capsys.readouterr().err
-    assert not (tmp_path / "design").exists()
+    assert not (tmp_path / "build" / "bright").exists()
 
 
 # =============================================================================
-# Products kept per case (design review, finding 8)
+# Where the sizing goes (design review, findings 8 and M6)
 # =============================================================================
 
 def digest(folder):
@@ -346,32 +480,88 @@ def digest(folder):
             for path in sorted(folder.rglob("*")) if path.is_file()}
 
 
-def test_second_case_leaves_the_reference_unchanged(tmp_path, monkeypatch, tech):
-    reference = cases.load_case("reference")
-    fast = cases.load_case("fast_bright")
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A copy of the committed reference sizing and cases under a new root."""
+    (tmp_path / "design" / "reference").mkdir(parents=True)
+    shutil.copy(design.committed_sizing("reference"), tmp_path / "design" / "reference")
+    shutil.copytree(design.ROOT / "tests" / "cases", tmp_path / "tests" / "cases")
     monkeypatch.setattr(design, "ROOT", tmp_path)
-    sizing.write(reference, "tests/cases/reference.toml", tech)
+    return tmp_path
+
+
+def test_size_writes_under_build_and_leaves_design_alone(project, tech):
+    before = digest(project / "design")
+    case = cases.load_case("fast_bright")
+    target, _, _ = sizing_file.write(case, tech)
+    assert target == project / "build" / "fast_bright" / "sizing.toml"
+    text = target.read_text()
+    assert re.search(r'^source\s+= "tests/cases/fast_bright\.toml"$', text, re.M)
+    assert str(project) not in text
+    assert digest(project / "design") == before
+    assert design.sizing_path("fast_bright") == target
+    assert design.sizing_path("reference") == project / "design" / "reference" / "sizing.toml"
+
+
+def test_copy_of_the_reference_is_refused(project, tech, capsys):
+    # a copy of reference.toml with one field changed keeps the name reference
+    text = (project / "tests" / "cases" / "reference.toml").read_text()
+    copy = project / "mine.toml"
+    copy.write_text(text.replace("current_na = 1\n", "current_na = 2\n"))
+    before = digest(project / "design")
+    assert gmci(["size", str(copy)]) == 2
+    error = capsys.readouterr().err
+    assert "case.name: design/reference/sizing.toml was written from " \
+           "tests/cases/reference.toml, not from mine.toml" in error
+    assert digest(project / "design") == before
+    assert not (project / "build").exists()
+
+
+def test_sizing_of_another_case_file_is_not_overwritten(project, tech):
+    first = project / "one.toml"
+    first.write_text((project / "tests" / "cases" / "slow_dim.toml").read_text())
+    sizing_file.write(cases.load_case(first), tech)
+    written = (project / "build" / "slow_dim" / "sizing.toml").read_text()
+    second = project / "two.toml"
+    second.write_text(first.read_text())
+    with pytest.raises(design.SizingError, match=r"^case\.name: build/slow_dim/sizing\.toml "
+                                                 r"was written from one\.toml"):
+        sizing_file.write(cases.load_case(second), tech)
+    assert (project / "build" / "slow_dim" / "sizing.toml").read_text() == written
+
+    # the same file again rewrites it
+    sizing_file.write(cases.load_case(first), tech)
+
+
+@pytest.mark.parametrize("text", ["", "[case]\nname = \"slow_dim\"\n", "[case\n",
+                                  "[case]\nsource = 3\n"])
+def test_garbled_sizing_in_the_way_fails(project, tech, text):
+    (project / "build" / "slow_dim").mkdir(parents=True)
+    (project / "build" / "slow_dim" / "sizing.toml").write_text(text)
+    with pytest.raises(design.SizingError, match=r"build/slow_dim/sizing\.toml"):
+        sizing_file.write(cases.load_case("slow_dim"), tech)
+
+
+def test_second_case_leaves_the_reference_unchanged(project, tech):
     netlist.write_netlists("reference")
     netlist.write_benches("reference", design.build_dir("reference") / "benches")
-    before = digest(tmp_path / "build" / "reference"), digest(tmp_path / "design" / "reference")
+    before = digest(project / "build" / "reference"), digest(project / "design")
 
-    sizing.write(fast, "tests/cases/fast_bright.toml", tech)
+    sizing_file.write(cases.load_case("fast_bright"), tech)
     netlist.write_netlists("fast_bright")
     netlist.write_benches("fast_bright", design.build_dir("fast_bright") / "benches")
-    after = digest(tmp_path / "build" / "reference"), digest(tmp_path / "design" / "reference")
+    after = digest(project / "build" / "reference"), digest(project / "design")
 
     assert before == after
-    assert (tmp_path / "build" / "fast_bright" / "netlist" / "gmci_pixel.spice").is_file()
-    assert "tau1_us       = 10.5" in (tmp_path / "design" / "fast_bright" /
-                                     "sizing.toml").read_text()
+    assert (project / "build" / "fast_bright" / "netlist" / "gmci_pixel.spice").is_file()
 
 
 def test_committed_reference_is_what_the_tool_writes(tmp_path, monkeypatch, tech):
-    case = cases.load_case("reference")
+    committed = design.committed_sizing("reference").read_text()
+    shutil.copytree(design.ROOT / "tests" / "cases", tmp_path / "tests" / "cases")
     monkeypatch.setattr(design, "ROOT", tmp_path)
-    sizing.write(case, "tests/cases/reference.toml", tech)
-    written = (tmp_path / "design" / "reference" / "sizing.toml").read_text()
-    assert written == (sizing.ROOT / "design" / "reference" / "sizing.toml").read_text()
+    target, _, _ = sizing_file.write(cases.load_case("reference"), tech)
+    assert target.read_text() == committed
 
 
 # =============================================================================

@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import shlex
 import tomllib
@@ -354,8 +355,9 @@ def command_line(args):
             words += [option, value]
     for entry in args.override:
         words += ["--override", *entry]
+    # the project's root is the folder that the line is rerun in
     if args.out is not None:
-        words += ["--out", args.out]
+        words += ["--out", os.path.relpath(os.path.abspath(args.out), design.ROOT)]
     return shlex.join(words)
 
 

@@ -85,8 +85,20 @@ def load_sizing(path):
     return sizing
 
 
-def sizing_path(case):
-    return ROOT / "design" / case / "sizing.toml"
+def committed_sizing(name):
+    return ROOT / "design" / name / "sizing.toml"
+
+
+def built_sizing(name):
+    return ROOT / "build" / name / "sizing.toml"
+
+
+def sizing_path(name):
+    """The sizing that a sized name stands for: the committed one under design/
+    where there is one, so the signed-off reference never comes from a daily
+    run, else the one that gmci size wrote under build/."""
+    committed = committed_sizing(name)
+    return committed if committed.is_file() else built_sizing(name)
 
 
 def build_dir(case):

@@ -177,6 +177,65 @@ def _response(netlist, process, vdd, temp, rescap, vref, ibias, load):
 
 
 # =============================================================================
+# Output transfer
+# =============================================================================
+
+TRANSFER_STEP   = 0.5e-3    # V of the swept source
+TRANSFER_BEYOND = 2.0       # V past each rail for an output that followed the source
+
+
+def output_transfer(netlist, settings, vref, ibias):
+    """Static output and vm - vref of the op-amp in an inverting loop of two
+    1 Gohm resistors, from below the low rail to above VDD, ordered from the
+    low rail up. Past a rail vm follows the source, as it follows the input
+    charge in the ramp bench."""
+    out, vm = _transfer(netlist, settings["process"], settings["vdd"], settings["temp"],
+                        settings["rescap"], vref, ibias)
+    return out.copy(), vm.copy()
+
+
+def _transfer_axis(vdd, vref):
+    # the output follows 2 vref - source while the loop holds
+    low = math.floor((2 * vref - vdd - TRANSFER_BEYOND) / TRANSFER_STEP)
+    high = math.ceil((2 * vref + TRANSFER_BEYOND) / TRANSFER_STEP)
+    return low * TRANSFER_STEP, high * TRANSFER_STEP, high - low + 1
+
+
+@lru_cache(maxsize=64)
+def _transfer(netlist, process, vdd, temp, rescap, vref, ibias):
+    start, stop, count = _transfer_axis(vdd, vref)
+    deck = "\n".join([
+        "op-amp output transfer",
+        "Vdd vdd 0 {vdd}", f"Vref ref 0 {vref}", "Vch ch 0 0",
+        f"Iib vdd ib {ibias}",
+        "Xop ref inn out ib ch vdd 0 gmci_opamp",
+        "Rf out inn 1e9", "Rs source inn 1e9", f"Vsource source 0 {vref}",
+        netlist,
+        ".option gmin=1e-15",
+        # half a step past the end, because the sum of the steps can fall short of it
+        ".control", f"dc Vsource {start:.4f} {stop + TRANSFER_STEP / 2:.5f} {TRANSFER_STEP}",
+        "wrdata transfer.txt v(out) v(inn)", ".endc", ".end"])
+    composed = spice.compose(deck, process, vdd, temp, res=rescap, cap=rescap)
+    with tempfile.TemporaryDirectory(prefix="gmci_transfer_") as folder:
+        spice.run(composed, keep=folder)
+        try:
+            data = np.loadtxt(Path(folder) / "transfer.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise spice.SpiceError(f"output transfer at {process} {vdd} V {temp} C: "
+                                   f"{error}") from None
+    if data.shape != (count, 4) or not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"output transfer at {process} {vdd} V {temp} C: "
+                               f"{data.shape} values, not {count} finite rows of 4")
+    source = np.linspace(start, stop, count)
+    if not np.allclose(data[:, 0], source, atol=TRANSFER_STEP / 10):
+        raise spice.SpiceError(f"output transfer at {process} {vdd} V {temp} C: the source "
+                               f"does not run from {start:.4f} to {stop:.4f} V")
+
+    # a rising source drives the output down, so reverse to the low rail first
+    return data[::-1, 1], data[::-1, 3] - vref
+
+
+# =============================================================================
 # Leakage on vm
 # =============================================================================
 
