@@ -613,11 +613,10 @@ sections 5 to 7.
      - The sizing predicts the swing from the sink's Vdsat, 0.603 V for the
        reference, and the stepped ramp reads 0.676 V (12%). All three cases
        miss the proof's 10% on the swing alone.
-     - Another issue's work (plan, section 4: a DC sweep of the sized
-       op-amp's output).
-     - tests/test_proof.py, three strict expected failures with their
-       figures.
-     - open (sizing:proof_cases)
+     - The swing comes from a DC sweep of the sized op-amp's output
+       (section 8, finding M5).
+     - tests/test_proof.py and tests/test_swing.py
+     - covered. 0.679 V predicted against 0.674 V at tt.
    * - N7
      - The nulling resistor's model allows a second operating point
      - moderate
@@ -727,9 +726,9 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
      - tests/test_proof.py on the four committed cases at tt and ss_cold;
        the 20 samples at ss_cold (make slow-mc).
      - covered. The reference reads 85.1 dB at ss_cold with 1.0 um
-       switches (``gmci prove``). The 6 nA case is refused naming
-       timing.tau2_us, and with C2 pinned at 1.1 pF it is sized with 3 um
-       switches and reads 54.2 dB at ss_cold against 51.3 dB predicted.
+       switches (``gmci prove``). The 6 nA case was refused naming
+       timing.tau2_us until C2 grew for the dump (section 8), and it now
+       reads 75.7 dB at ss_cold with C2 = 1.865 pF.
    * - 21
      - The budget below reset had no room for wider switches
      - serious
@@ -748,8 +747,9 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
      - The refusal names timing.tau2_us with the width and current reached,
        and background.current_na only where the dump's first rate of change
        exceeds the op-amp's slew rate.
-     - test_bright_dead_time_case_is_refused_naming_tau2 and the refusals at
-       49.99 dB at a corner and with a weak switch (tests/test_sizing.py).
+     - test_slewing_dump_names_the_background_too, the refusals at 49.99 dB
+       at a corner and with a weak switch, and
+       test_rejection_refusal_gives_the_closest_trial (tests/test_sizing.py).
      - covered
    * - 24
      - A two-sided 3 dB agreement on rejection cannot be met
@@ -839,3 +839,143 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
      - None. The model holds the project's own behavioural run within 1 dB.
      - test_behavioural_run (tests/test_cycles.py).
      - listed
+
+
+8 Findings on the sizing of new cases
+=====================================
+
+The review's runs on five cases that the tool had not seen found M4 to M6.
+The work on them found the further cases P1 to P6. The figures are from
+``gmci prove`` and the sizing at commit e5c6d9c, as given in doc/sizing.rst,
+sections 5.2 and 6.
+
+.. list-table:: Findings on the sizing of new cases
+   :header-rows: 1
+   :widths: 4 12 9 27 25 24 12
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - M4
+     - The sizing refused a case that a larger C2 sizes, and named the wrong
+       field
+     - serious
+     - A dump that needs 2.06 us where tau2 gives 2.0 us was refused, though
+       C2 = 1.0 pF settles in 1.42 us. A 50 Hz case limited by the leakage
+       over its sweep was refused naming detector.cdet_pf.
+     - C2 is sized for the dump's settling and the zigzag as well as the
+       room below the reset level, grows by 1.25 for the rejection, and then
+       the op-amp's current rises. A refusal names the fields that take the
+       largest part of the MiM, or the rejection's field, with the figure
+       reached and needed and the sizes that came closest.
+     - test_50_hz_case_is_refused_naming_the_frequency_and_m,
+       test_committed_short_dump_is_sized,
+       test_short_dump_grows_c2_to_settle_by_hand,
+       test_area_refusal_names_the_largest_share (tests/test_sizing.py)
+     - covered. slow_50hz is refused naming timing.f_khz and timing.m
+       (22558 of 23922 um2 for the leakage), short_dump is sized with
+       C2 = 0.636 pF and proven, bright_6na is sized with C2 = 1.865 pF.
+   * - M5
+     - Rd, the detector bias and the swing were predicted loosely
+     - moderate
+     - Rd and the bias were never used (a 50 Mohm case read its PSI gain
+       6.7% low), and the swing from the sink's Vdsat read 0.05 to 0.065 V
+       short on every case.
+     - Vbias / Rd adds to the background, the PSI gain is read from the
+       per-phase network with Rd, the eta bench's drain through Rd sets C1,
+       and the swing comes from a DC sweep of the sized op-amp's output with
+       the ramp bench's steps and criterion.
+     - test_rd_drains_the_signal_by_hand (tests/test_sizing.py);
+       test_swing_within_3_percent on five cases (tests/test_proof.py);
+       tests/test_swing.py
+     - covered. low_rd reads its PSI gain 1.9% from the prediction. The
+       swing is within 0.61 to 1.03% on six cases, and within 1.1% at each
+       sign-off corner for the reference.
+   * - M6
+     - The sizing overwrote the committed reference
+     - moderate
+     - A copy of reference.toml with one field changed rewrote
+       design/reference/sizing.toml without a word.
+     - ``gmci size`` writes build/NAME, only ``make reference-sizing``
+       writes design/reference, and a name that stands for a sizing of
+       another case file is refused.
+     - test_copy_of_the_reference_is_refused,
+       test_size_writes_under_build_and_leaves_design_alone,
+       test_sizing_of_another_case_file_is_not_overwritten
+       (tests/test_sizing.py)
+     - covered
+   * - P1
+     - The 6 nA case reads 6.2 dB under its prediction at tt
+     - moderate
+     - With C2 = 1.865 pF the per-phase model predicts 86.27 dB at tt and
+       the psi bench reads 80.05 dB, while at ss_cold the model is 15.9 dB
+       pessimistic.
+     - Not made. Traced on copies of the proof's tt deck: ten times tighter
+       numerics read 80.04 dB, ideal S1 to S3 80.33 dB, and the op-amp
+       replaced by the model's single pole 95.45 dB, which the model with
+       the bench's Cp = 0 predicts within 0.5 dB. The common-mode change per
+       cycle is the difference of the lag of vm at the end of tau3 and the
+       dump's residual when S1 opens. The two-stage op-amp, whose output is
+       not a stiff source once C2 pulls on it, settles the dump about twice
+       as fast as the single pole (46 against 108 ns), so its residual no
+       longer cancels the lag. The model needs the output as a second state
+       (Cc and C2) or the residual from a transient of the real op-amp.
+     - tests/test_proof.py, a strict expected failure with its figures
+     - open (sizing:proof_cases)
+   * - P2
+     - The eta bench's drain through Rd was not counted
+     - minor
+     - At 1 Gohm the bench's 2.75 us hold loses 0.14% of the packet, and at
+       50 Mohm 2.4%, which put low_rd's eta at the low MiM corner at 0.846.
+     - C1 grows until the bench's eta holds 0.87 at the low MiM corner. The
+       reference's C1 rose from 1.973 to 1.993 pF.
+     - test_c1_from_eta_by_hand, test_eta_bench_packet_matches_the_template,
+       test_low_rd_case_grows_c1_and_predicts_its_loss (tests/test_sizing.py)
+     - covered
+   * - P3
+     - The dump's settling used the tables' GBW
+     - moderate
+     - The tables give 3.28 MHz at the least corner and ngspice 2.30 MHz, so
+       the settling read 1.43 us for the reference where the measured figure
+       gives 2.05 us.
+     - The settling uses the least measured unity-gain frequency. The case
+       that pinned C2 at 1.1 pF with 1 us dead times (bright_6na_c2) is now
+       refused naming override.c2_pf and timing.tau2_us (1.36 us), though
+       its psi bench had read 54.2 dB at ss_cold, because S3 stays closed
+       through tau3 and the dump goes on settling there.
+     - test_pinned_c2_that_misses_the_dump_names_the_override
+       (tests/test_sizing.py)
+     - covered. The bound may be stricter than the pixel needs.
+   * - P4
+     - Wider switches stood in for a larger C2
+     - minor
+     - When C2 was grown only in steps, a wider switch passed the dump's
+       settling because its drain leakage raised C2, so 4 um switches were
+       taken at tau2 = 1.6 us.
+     - C2 is sized directly for the settling, so the switch width follows
+       the drops alone (1.5 um at 1.6 us).
+     - test_short_dump_grows_c2_to_settle_by_hand (tests/test_sizing.py)
+     - covered
+   * - P5
+     - A C1 grown for Rd is counted as Cdet's share of the MiM
+     - minor
+     - A 20 Mohm detector with 2 V of bias is refused naming
+       detector.cdet_pf, though its C1 is large because of Rd.
+     - Not made. The area refusal names the field by the part of the MiM,
+       and C1's part is counted as Cdet's.
+     - test_c1_grown_for_rd_names_the_detector_resistance
+       (tests/test_sizing.py), a strict expected failure
+     - listed
+   * - P6
+     - A refusal printed a limit it had met
+     - minor
+     - Rounded to whole um2, an area of 2800.4 um2 printed as 2800 against
+       2800, and a rejection of 49.99 dB as 50.0 dB against 50.
+     - The area prints one decimal and the rejection two.
+     - test_weak_switch_just_inside_and_past_50_db (tests/test_sizing.py)
+     - covered
+

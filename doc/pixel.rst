@@ -92,12 +92,13 @@ The ports follow the architecture and are listed below.
 2 Sizing
 ========
 
-The sizes are held in design/reference/sizing.toml, which ``gmci size
-reference`` writes (doc/sizing.rst, section 5). The tool keeps the switches
-below. It sets C1 to 2 units of 22.06 um (1.973 pF nominal, eta 0.870 at the
-low MiM corner) and C2 to one unit of 17 um (0.588 pF nominal), because the
-room below the reset level must also hold the leakage on vm at 125 C and the
-offsets that the op-amp pumps. vref is 0.68 V. The capacitor figures and the
+The sizes are held in design/reference/sizing.toml, which ``make
+reference-sizing`` writes (doc/sizing.rst, section 5). The tool keeps the
+switches below. It sets C1 to 2 units of 22.17 um (1.993 pF nominal, eta 0.871
+at the low MiM corner, and 0.870 there as the eta bench reads it through Rd)
+and C2 to one unit of 17.37 um (0.614 pF nominal), because the room below the
+reset level must also hold the leakage on vm at 125 C and the offsets that
+the op-amp pumps. vref is 0.68 V. The capacitor figures and the
 switch runs below were taken with the hand sizes of this section (C1 of
 22.2 um, C2 of 14.95 um, vref 0.65 V) at commit fff07f0.
 
@@ -818,10 +819,10 @@ study took 350 s on seven cores.
 7 Results
 =========
 
-The figures below are from ``signoff run signoff/gmci_pixel.toml -j 6`` at
-commit 190e50f, on the schematic, with S1 to S3 of 1.0/0.15 um. Every row is
-met there, and each waits for the pixel's layout to be signed off after
-extraction.
+The figures below are from ``signoff run signoff/gmci_pixel.toml -j 6`` on
+the sizing of commit e5c6d9c (C1 of 1.993 pF, C2 of 0.614 pF), on the
+schematic, with S1 to S3 of 1.0/0.15 um. Every row is met there, and each
+waits for the pixel's layout to be signed off after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -837,55 +838,56 @@ extraction.
      - start-up (us)
    * - tt
      - 0.907
-     - 2.593e6
+     - 2.595e6
+     - 0.0005
+     - 78.0
      - 0.0004
-     - 77.9
-     - 0.0050
-     - 62.3
+     - 62.4
      - 4.24
      - 10.21
    * - ss_cold
-     - 0.916
-     - 2.931e6
+     - 0.917
+     - 2.933e6
      - 0.0022
-     - 83.3
-     - 0.0117
-     - 62.8
+     - 81.7
+     - 0.0089
+     - 63.8
      - 3.04
      - 13.13
    * - ss_hot
-     - 0.895
-     - 2.292e6
+     - 0.896
+     - 2.295e6
      - 0.0006
-     - 80.9
-     - 0.0029
-     - 64.7
+     - 81.0
+     - 0.0021
+     - 64.4
      - 6.47
      - 10.17
    * - ff_hot
-     - 0.895
-     - 2.293e6
-     - 0.0007
+     - 0.896
+     - 2.295e6
+     - 0.0006
      - 79.7
-     - 0.0018
-     - 63.7
+     - 0.0030
+     - 63.6
      - 6.16
      - 10.14
    * - ff_cold
-     - 0.916
-     - 2.931e6
-     - 0.0016
-     - 79.0
-     - 0.0163
-     - 61.6
+     - 0.917
+     - 2.934e6
+     - 0.0015
+     - 79.2
+     - 0.0235
+     - 62.0
      - 2.85
      - 10.28
 
-Over 20 mismatch samples at tt the rejection reads 76.6 to 80.4 dB, and over
-the same 20 seeds at ss_cold 52.8 to 97.5 dB, with no sample refused. The
-samples at ss_cold ran as a printed row in this run. They now run outside
-CI with ``make slow-mc`` (doc/pvt/slow_mc.md). The side below the reset level
-has less room at every corner, with a swing of 0.671 to 0.676 V.
+Over 20 mismatch samples at tt the rejection reads 76.7 to 80.4 dB, with no
+sample refused. Over the same 20 seeds at ss_cold it read 52.8 to 97.5 dB
+with the sizing of commit 8a1093e (C1 of 1.973 pF, ``make slow-mc``,
+doc/pvt/slow_mc.md). The side below the reset level has less room at every
+corner, with a swing of 0.670 to 0.676 V, against 0.678 to 0.679 V
+predicted (doc/sizing.rst, section 5.6).
 
 The drops that the background of 1 nA leaves across the switches, from the
 same runs, are given below.
@@ -902,27 +904,27 @@ same runs, are given below.
      - 2.4
      - 2.7
      - 2.7
-     - 1068
+     - 1058
    * - ss_cold
-     - 18.0
+     - 18.1
      - 20.7
      - 19.5
-     - -518
+     - -620
    * - ss_hot
      - 8.3
      - 9.3
      - 9.3
-     - 843
+     - 837
    * - ff_hot
      - 1.5
      - 1.6
      - 1.7
-     - 976
+     - 971
    * - ff_cold
      - 1.0
+     - 1.0
      - 1.1
-     - 1.1
-     - 848
+     - 824
 
 The full set of 33 corners (``make pvt`` at commit b0b10c8, doc/pvt/table.md)
 meets every row with a bench on the schematic. The least figures are given
@@ -976,11 +978,11 @@ Three figures need care.
   -17.5 mV over a sweep, for 53.0 dB (commit 50a821b). The sizing now runs
   the switches in ngspice at their width and predicts the rejection with the
   drops and the dump's settling (doc/sizing.rst, section 5.4), and 1.0 um
-  switches leave node in 21 uV above vref and the common mode -0.5 mV, for
-  83.3 dB. With 0.5 um the 20 samples at ss_cold read 30.3 to 74.5 dB, and
+  switches leave node in 21 uV above vref and the common mode -0.6 mV, for
+  81.7 dB. With 0.5 um the 20 samples at ss_cold read 30.3 to 74.5 dB, and
   sample 15, whose S1 nearly stopped conducting, was refused. The same sample
   reads 52.8 dB with 1.0 um, the least of the 20.
-- The 2f figure, 61.6 to 64.7 dB, now runs at chgtol 1e-17 and trtol 1 like
+- The 2f figure, 62.0 to 64.4 dB, now runs at chgtol 1e-17 and trtol 1 like
   the psi bench. With the default chgtol and 0.75 um switches it read 49.0 dB
   at ff_hot where ten times tighter settings read 63.4 dB, and 63.5 dB with
   the new options. The old 43.4 dB at ss_cold came from the weak rejection

@@ -500,12 +500,19 @@ listed misses.
 -------------
 
 ``gmci size CASE`` sizes the pixel in the order below and writes
-design/NAME/sizing.toml, whose first lines name the command and the case
-file. A bound that cannot be met stops the tool with a message that names the
-case field that limits it, and nothing is written.
+build/NAME/sizing.toml, whose first lines name the command and the case
+file by its path from the project's root. A bound that no size meets stops
+the tool with a message that names the case field that limits it, the figure
+reached, the figure needed and the sizes that came closest, and nothing is
+written. The code is split by part: gmci.technology (corners and tables),
+gmci.opamp, gmci.ptat, gmci.pixel (C1, C2, switches and the per-cycle
+figures), gmci.swing, gmci.sizing (the search and the predicted figures) and
+gmci.sizing_file, each used only by the ones after it.
 
-1. C1 is set for eta = 0.87 at the low MiM corner, which leaves 0.02 over the
-   0.85 row for Cp (60 fF, an estimate until the pixel is laid out). C1 is
+1. C1 is set for eta = 0.87 at the low MiM corner as the eta bench reads it,
+   which leaves 0.02 over the 0.85 row for Cp (60 fF, an estimate until the
+   pixel is laid out). Rd drains the bench's packet until the end of its
+   window (section 5.5), so C1 grows by grid steps until that eta holds. C1 is
    drawn as the fewest square units of at most 30 um a side.
 2. The highest vref on a 10 mV grid is found at which the widest S1 and S2
    in series still reset C1 to 0.1% within tau4, checked 50 mV above vref at
@@ -526,43 +533,57 @@ case field that limits it, and nothing is written.
    times the highest GBW. These two ratios are those of the first op-amp.
 4. vref is the least on the grid that keeps the tail 50 mV above its Vdsat
    at every corner.
-5. S1, S2 and S3 take the narrowest of 0.5, 0.75, 1, 1.5, 2, 3 and 4 um
-   (L = 0.15 um) whose predicted rejection (section 5.4) reaches 50 dB at
-   every corner, also with S1, S2, S3 or all three 3.5 sigma weak under
-   mismatch, and which resets C1 in tau4. Where none does, the op-amp's bias current steps up
-   within the supply bound, and a case that still misses is refused naming
-   timing.tau2_us with the width and current reached (and
-   background.current_na as well where the dump slews). Steps 6 and 7 are
-   repeated for each width.
-6. The leakage that vm draws at the 125 C corners is run in ngspice: the
-   sized op-amp at unity gain with the drains of S3 (at its width) and S4 on
-   vm.
-7. C2 is set by the room below the reset level, vref - 0.15 V, at the low
-   MiM corner. It holds the 1e6-electron well, the leakage over one sweep,
-   0.125 fC per chopper toggle pair, the net turn-off charge of S2 and S3
-   (0.06 fC per cycle at 0.5 um, in proportion to the width), and, in
-   proportion to C1/C2, m times
-   the non-reversing offset (3.5 sigma plus the mean) and one step of the
-   reversing offset at 3.5 sigma. A background that flows out of node in adds
-   its zigzag on this side.
-8. Above the reset level the well, the leakage, the reversing step and, for a
-   background into node in, the zigzag eta I_b tau1 / C2 must fit below
-   VDD - 0.15 V at 1.62 V. A case past it is refused naming
-   background.current_na and timing.tau1_us.
-9. C1, C2 and Cc must fit in 2,800 um2 of MiM (refused naming
-   detector.cdet_pf), the dump must settle to 0.1% in tau2 with the feedback
-   factor C2/(C1 + C2) at the least GBW (timing.tau2_us), and the supply
-   current must stay within 5.5 uA at tt and 12 uA at every corner with the
-   PTAT spread of the high_po resistor (override.ibias_ua).
+5. The search then tries the op-amp's bias current from the chosen one
+   upward within the supply bound, for each current C2 from its least value
+   growing by 1.25 at each step, and for each C2 the switch widths 0.5, 0.75,
+   1, 1.5, 2, 3 and 4 um (L = 0.15 um) that reset C1 in tau4. The first trial
+   whose C1, C2 and Cc fit 2,800 um2 of MiM and whose predicted rejection
+   (section 5.4) reaches 50 dB at every corner, also with S1, S2, S3 or all
+   three 3.5 sigma weak under mismatch, is taken. The op-amp's DC gain and
+   unity-gain frequency are run once per current, with the least C2 at out.
+6. The leakage that vm draws at the 125 C corners is run in ngspice for each
+   width: the sized op-amp at unity gain with the drains of S3 (at its width)
+   and S4 on vm.
+7. The least C2 is the largest of three bounds. Below the reset level,
+   vref - 0.15 V at the low MiM corner holds the 1e6-electron well, the
+   leakage over one sweep, 0.125 fC per chopper toggle pair, the net turn-off
+   charge of S2 and S3 (0.06 fC per cycle at 0.5 um, in proportion to the
+   width), and, in proportion to C1/C2, m times the non-reversing offset
+   (3.5 sigma plus the mean) and one step of the reversing offset at
+   3.5 sigma. A background that flows out of node in adds its zigzag on this
+   side. Above the reset level, below VDD - 0.15 V at 1.62 V, the well, the
+   leakage, the reversing step and, for a current into node in, the zigzag
+   eta I tau1 / C2 must fit, where I is the background and Vbias / Rd. The
+   dump must settle to 0.1% in tau2, 7 (C1 + C2) / (2 pi GBW C2) with the
+   least unity-gain frequency of the corners' ngspice runs, so
+   C2 >= 7 C1 / (2 pi GBW tau2 - 7). The sides then step up on the 10 nm
+   grid until all three hold at every MiM corner.
+8. Where no trial is taken, the refusal follows the furthest check that
+   failed. When every trial overfills the MiM, it names the case fields that
+   take the largest part of it: detector.cdet_pf for C1, timing.f_khz and
+   timing.m for the leakage over the sweep, timing.m for the pumped offsets
+   and injection, background.current_na and timing.tau1_us for the zigzag
+   (detector.bias_v and detector.rd_gohm where Vbias / Rd is the larger
+   current), and timing.tau2_us for C2 set by the dump's settling. When the
+   rejection is short, it names timing.tau2_us, and background.current_na as
+   well where the dump's first rate of change exceeds the op-amp's slew
+   rate. A C2 pinned by the case that misses one of the three bounds of
+   step 7 is refused naming override.c2_pf.
+9. The supply current must stay within 5.5 uA at tt and 12 uA at every
+   corner with the PTAT spread of the high_po resistor (override.ibias_ua).
 10. The PTAT keeps the devices of doc/ptat.rst, and its resistor is set to
-   dVbe / ibias, with dVbe of the PNP pair read from the model at 0.5 uA and
-   27 C (56.25 mV).
+    dVbe / ibias, with dVbe of the PNP pair read from the model at 0.5 uA and
+    27 C (56.25 mV).
+11. The one-sided swing and the storage well follow from the sized op-amp
+    (section 5.6).
 
 5.2 Results
 -----------
 
-The table below was printed by gmci.sizing on the three committed cases and
-on bright_6na_c2 (section 6) at commit 190e50f. The reference's file is
+The table below was printed by gmci.sizing on the committed cases at commit
+e5c6d9c. low_rd is the reference with a 50 Mohm detector, short_dump the
+reference with a 2.0 us dump (and 3.0 us reset), and bright_6na the 6 nA,
+40 kHz case of the review with 1 us dead times. The reference's file is
 design/reference/sizing.toml, and a test checks that the tool writes it byte
 for byte.
 
@@ -573,116 +594,147 @@ for byte.
      - reference
      - fast_bright
      - slow_dim
-     - bright_6na_c2
-   * - op-amp pair (fingers x W/L, um)
-     - 4 x 4/0.5
-     - 4 x 4/0.5
-     - 4 x 4/0.5
-     - 4 x 4/0.5
-   * - vref (V)
-     - 0.68
-     - 0.68
-     - 0.68
-     - 0.68
+     - low_rd
+     - short_dump
+     - bright_6na
    * - S1 to S3 width (um, L = 0.15)
      - 1
-     - 0.75
      - 1
-     - 3
+     - 1
+     - 1
+     - 1.5
+     - 1.5
    * - C1 (pF, nominal)
-     - 1.973
-     - 1.213
-     - 4.242
-     - 1.973
+     - 1.993
+     - 1.317
+     - 4.245
+     - 2.393
+     - 1.993
+     - 1.993
    * - C2 (pF, nominal)
-     - 0.613
-     - 0.617
+     - 0.614
+     - 0.639
      - 0.632
-     - 1.100
-   * - eta at the low MiM corner
-     - 0.870
-     - 0.870
-     - 0.870
-     - 0.870
-   * - op-amp gain, least (dB)
-     - 80.8
-     - 80.8
-     - 80.8
-     - 80.8
-   * - GBW from the tables, least (MHz)
-     - 3.28
-     - 3.28
-     - 3.28
-     - 3.28
-   * - GBW from ngspice at ss_cold (MHz)
-     - 2.30
-     - 2.30
-     - 2.30
-     - 2.30
+     - 0.639
+     - 0.636
+     - 1.865
+   * - bound that sets C2
+     - below
+     - below
+     - below
+     - below
+     - settle
+     - settle
+   * - eta, capacitive / eta bench (nominal MiM)
+     - 0.885 / 0.884
+     - 0.892 / 0.883
+     - 0.884 / 0.883
+     - 0.902 / 0.884
+     - 0.885 / 0.884
+     - 0.885 / 0.884
+   * - signal kept over tau1 against Rd
+     - 0.995
+     - 0.982
+     - 0.999
+     - 0.920
+     - 0.995
+     - 0.997
+   * - current into node in, background and Vbias / Rd (nA)
+     - 1.1
+     - 4.5
+     - 0.11
+     - 3.0
+     - 1.1
+     - 6.1
    * - PSI gain (uV per signal electron)
-     - 0.457
-     - 0.454
+     - 0.456
+     - 0.434
      - 0.445
-     - 0.256
-   * - room below reset (V)
-     - 0.53
-     - 0.53
-     - 0.53
-     - 0.53
+     - 0.412
+     - 0.440
+     - 0.151
+   * - one-sided swing at tt / least (V)
+     - 0.679 / 0.678
+     - 0.679 / 0.677
+     - 0.679 / 0.677
+     - 0.679 / 0.676
+     - 0.677 / 0.677
+     - 0.680 / 0.678
    * - zigzag (mV)
-     - 31.9
-     - 59.3
-     - 13.1
-     - 54.6
+     - 35.1
+     - 65.0
+     - 14.4
+     - 94.1
+     - 33.9
+     - 32.8
    * - leakage on vm at 125 C (pA)
      - 18.2
-     - 17.4
      - 18.2
-     - 24.2
+     - 18.2
+     - 18.2
+     - 19.7
+     - 19.7
    * - rejection at tt / ss_cold (dB)
-     - 75.5 / 85.4
-     - 70.0 / 71.6
-     - 78.5 / 75.8
-     - 69.1 / 51.3
+     - 75.5 / 83.3
+     - 70.3 / 71.5
+     - 78.5 / 75.7
+     - 67.7 / 89.4
+     - 77.8 / 68.3
+     - 86.3 / 59.8
    * - rejection, least corner (dB)
      - 75.5 (tt)
-     - 68.7 (ff_cold)
-     - 75.8 (ss_cold)
-     - 51.3 (ss_cold)
-   * - rejection, weak switch (dB)
-     - 56.9 (ss_cold)
-     - 52.0 (ss_cold)
-     - 56.6 (ss_cold)
-     - 50.0 (ss_cold)
-   * - drops at the least corner, n3 / in tau2 / in tau4 (uV)
-     - 2.4 / 2.7 / 2.7
-     - 5.7 / 6.5 / 6.5
-     - 1.7 / 2.1 / 1.9
-     - 18.4 / 34.4 / 20.5
+     - 69.1 (ff_cold)
+     - 75.7 (ss_cold)
+     - 67.7 (tt)
+     - 68.3 (ss_cold)
+     - 59.8 (ss_cold)
+   * - rejection, weak switch (dB, at ss_cold)
+     - 56.5
+     - 68.7
+     - 56.6
+     - 52.3
+     - 60.7
+     - 50.8
    * - dump settling to 0.1% (us)
-     - 1.43
-     - 1.01
-     - 2.62
-     - 0.95
+     - 2.05
+     - 1.48
+     - 3.73
+     - 2.30
+     - 2.00
+     - 1.00
    * - MiM area (um2)
-     - 1418
-     - 1046
-     - 2551
-     - 1660
-   * - supply current at tt / ss_hot (uA)
-     - 4.25 / 6.23
-     - 4.25 / 6.23
-     - 4.25 / 6.23
-     - 4.25 / 6.23
+     - 1428
+     - 1108
+     - 2553
+     - 1639
+     - 1439
+     - 2046
 
-The switches, the leakage of their drains on vm and their injection set C2
-at 0.61 to 0.63 pF where the background is moderate. The reference's S1 to
-S3 grew from 0.5 to 1.0 um, which raised C2 from 0.588 to 0.613 pF and the
-leakage on vm at 125 C from 16.9 to 18.2 pA (S4 is now counted at its own
-0.42/0.5 um). The op-amp of every case is the first one's topology with a
-pair of 4 x 4/0.5 um. Its unity-gain frequency in ngspice at ss_cold,
-2.30 MHz with the corner's PTAT current, is 30% below the least of the
-tables' figures, and the rejection model uses the ngspice figure.
+Every case has the op-amp with a pair of 4 x 4/0.5 um at 0.5 uA, vref
+0.68 V, a least gain of 80.8 dB in the tables, a least unity-gain frequency
+of 2.30 MHz in ngspice (ss_cold), and 4.25 uA of supply at tt and 6.23 uA at
+ss_hot. Two cases are refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - refusal
+   * - slow_50hz (tau 9000, 1000, 9000, 1000 us, m 64, 1 pA background, 0.2 pA signal)
+     - timing.f_khz, timing.m: C1, C2 and Cc take 23921.9 um2 of MiM,
+       2800 um2 are there, and the leakage on vm at 125 C (16.7 pA) over the
+       1.28 s sweep takes 22558 um2 of it, with C2 = 46.1 pF, S1 to S3
+       0.5 um wide and 0.5 uA of op-amp bias
+   * - bright_6na_c2 (bright_6na with C2 pinned at 1.1 pF)
+     - override.c2_pf, timing.tau2_us: with C2 = 1.1 pF the dump settles to
+       0.1% in 1.36 us, 1 us are there
+
+Before this version the reference's C1 was 1.973 pF, because the eta bench's
+drain through Rd (0.14% at 1 Gohm) was not counted, and its swing was
+predicted at 0.603 V from the sink's Vdsat. bright_6na was refused naming
+timing.tau2_us, and short_dump would have been refused by the dump's settling
+(2.05 us with the reference's C2, where tau2 gives 2.0 us), before C2 was
+sized for it.
 
 5.3 Against the benches
 -----------------------
@@ -707,11 +759,14 @@ the predictions within 10%. The figures below are from those runs at commit
      - 80.79 dB
      - 80.66 dB
 
-The same file holds C1 and C2 to hand calculations, and checks a refusal just
-past each of the eta area, the zigzag and the dump bounds with a case just
-inside that is sized. It also sizes the reference and fast_bright into a
-temporary folder and shows that the second case leaves every file of the
-reference unchanged (design review, finding 8).
+The same file holds C1, C2, the Rd loss and the C2 that settles the dump to
+hand calculations. It checks the bounds that the sizing claims with a case
+just inside and one just past: Cdet at 0.505 and 0.515 pF (the MiM, which
+ends at 0.509 pF), the background at 107 and 109 nA (C2 for the zigzag,
+which ends at 108 nA), and a rejection of 49.99 and 50.01 dB at a corner
+and with a weak switch. It also sizes cases into a temporary project and
+shows that a second case and a copy of the reference leave every file of the
+reference unchanged (design review, findings 8 and M6).
 
 The phase margin that the tool prints is an estimate from the second pole,
 the nulling zero, the pole of Rz with the stage's gate and the mirror's
@@ -787,6 +842,61 @@ plan's behavioural run, whose sizes are not recorded. The leading term
 20 log10(4 A0 C2 / (eta C1)) of section 4.2 gives 72.6 dB for the same
 sizes.
 
+5.5 Detector resistance and bias
+--------------------------------
+
+The detector's Rd and bias enter every prediction. The current Vbias / Rd
+flows into node in beside the background, so it adds to the zigzag and to
+the dump's first step, and it is on in both runs of the psi bench, which
+the per-phase network of gmci.cycles carries as a source through Rd. Rd also
+drains the signal that node in holds during a window. A charge that flows
+evenly over a window T keeps the share (Rd Ctot / T)(1 - exp(-T / (Rd Ctot)))
+of it, about 1 - T / (2 Rd Ctot), with Ctot = C1 + Cdet + Cp. For low_rd
+(50 Mohm, 2.66 pF) that is 92.0% over its 22.5 us tau1, and the network's
+V_A - V_B falls by the same share within 1% (tests/test_sizing.py). The
+PSI gain is therefore read from the network at each corner, and the f
+response of the proof is scaled by the same share. The eta bench holds its
+packet for 2.5 us after it ends, so its eta is the capacitive one times
+that share over the 0.5 us packet and exp(-2.5 us / (Rd Ctot)), and C1 grows
+until that eta reaches 0.87 at the low MiM corner. A detector whose Rd leaves
+it below 0.85 there is refused naming detector.rd_gohm.
+
+5.6 Swing
+---------
+
+The one-sided swing is predicted as the ramp bench measures it. The sized
+op-amp is run at each corner with its PTAT current in an inverting loop of
+two 1 Gohm resistors, and its source is swept in 0.5 mV steps so that the
+output covers both rails (gmci.operating.output_transfer). In CTIA a charge
+Q into node in moves the output by -eta Q / C2 + (1 + Cx / C2) dvm, with
+Cx = C1 (Cdet + Cp) / (C1 + Cdet + Cp), so each point of the transfer gives
+the electrons that put the output there. The output is then resampled on the
+ramp bench's own steps (the step and the step counts of templates/ramp.sp.j2
+are repeated in gmci.swing, and a test holds them to the rendered bench), and
+ramp_fit.py's span within 0.5% of the best-fit line is taken on each side.
+The swing is the smaller side, which is below the reset level in every case.
+The storage well is C2 times that swing. For the reference the prediction
+reads 0.679 V at tt against 0.674 V from the ramp bench (0.8%), and 0.678,
+0.678, 0.678 and 0.678 V at ss_cold, ss_hot, ff_hot and ff_cold against
+0.676, 0.671, 0.670 and 0.676 V (``signoff run signoff/gmci_pixel.toml`` on
+the sizing of commit e5c6d9c). The prediction stays about one bench step
+(4.6 mV) high, because the bench reads each step after 0.6 us of settling and
+bends a step earlier near the rail.
+
+5.7 Where the sizing goes
+-------------------------
+
+``gmci size`` writes only build/NAME/sizing.toml. design/reference/sizing.toml,
+the signed-off sizing, is written by ``make reference-sizing``, which sizes
+tests/cases/reference.toml and copies the result. The commands that take a
+sized name read design/NAME/sizing.toml where one is committed and
+build/NAME/sizing.toml otherwise, so the sign-off's netlists in
+build/reference always come from the committed file. Each sizing holds the
+path of its case file from the project's root, and ``gmci size`` refuses a
+case whose name already stands for a sizing, under design/ or build/, that
+was written from another case file. A copy of reference.toml with one field
+changed is therefore refused naming case.name, and nothing is written.
+
 6 Proof
 =======
 
@@ -803,11 +913,11 @@ finding 24). Nothing under design/ or build/ is touched. The f and 2f
 responses of a 16-cycle sweep are also predicted from the transmission window
 (GMCI thesis, equations 2.29 and 2.36) and printed.
 
-The table below is from ``gmci prove`` on each case at commit 190e50f.
-bright_6na_c2 is the 6 nA, 40 kHz case of the review (1 us dead times) with
-C2 pinned at 1.1 pF. Without the pin (bright_6na) it is refused naming
-timing.tau2_us: with 4 um switches and 0.5 uA of bias, the most that the
-supply bound allows, it reaches 38.1 dB at ss_cold.
+The table below is from ``gmci prove`` on each case, with the sizing code of
+commit e5c6d9c (the runs were made on its working tree just before it was
+committed, with the same sizing code). Every figure's error is given, and the
+eta and the PSI gain are predicted with Cp = 60 fF, which the schematic does
+not have, so they read 1.2 to 4.2% high in the benches.
 
 .. list-table::
    :header-rows: 1
@@ -816,53 +926,97 @@ supply bound allows, it reaches 38.1 dB at ss_cold.
      - reference
      - fast_bright
      - slow_dim
-     - bright_6na_c2
-   * - S1 to S3 (um)
-     - 1.0
-     - 0.75
-     - 1.0
-     - 3.0
-   * - eta, predicted / simulated
-     - 0.884 / 0.907
-     - 0.883 / 0.914
-     - 0.883 / 0.894
-     - 0.884 / 0.906
-   * - PSI gain (uV/e), predicted / simulated
-     - 0.457 / 0.467
-     - 0.454 / 0.464
-     - 0.445 / 0.451
-     - 0.256 / 0.262
-   * - swing below reset (V), predicted / simulated
-     - 0.603 / 0.674 (miss)
-     - 0.603 / 0.673 (miss)
-     - 0.603 / 0.673 (miss)
-     - 0.603 / 0.674 (miss)
+     - low_rd
+     - short_dump
+     - bright_6na
+   * - S1 to S3 (um) / C2 (pF)
+     - 1.0 / 0.614
+     - 1.0 / 0.639
+     - 1.0 / 0.632
+     - 1.0 / 0.639
+     - 1.5 / 0.636
+     - 1.5 / 1.865
+   * - eta, predicted / simulated (error)
+     - 0.884 / 0.907 (2.7%)
+     - 0.883 / 0.920 (4.2%)
+     - 0.883 / 0.894 (1.3%)
+     - 0.884 / 0.903 (2.2%)
+     - 0.884 / 0.907 (2.7%)
+     - 0.884 / 0.907 (2.7%)
+   * - PSI gain (uV/e), predicted / simulated (error)
+     - 0.456 / 0.467 (2.5%)
+     - 0.434 / 0.451 (3.7%)
+     - 0.445 / 0.451 (1.2%)
+     - 0.412 / 0.420 (1.9%)
+     - 0.440 / 0.451 (2.5%)
+     - 0.151 / 0.155 (2.6%)
+   * - one-sided swing (V), predicted / simulated (error)
+     - 0.679 / 0.674 (0.78%)
+     - 0.679 / 0.674 (0.78%)
+     - 0.679 / 0.673 (0.85%)
+     - 0.679 / 0.672 (1.03%)
+     - 0.677 / 0.672 (0.84%)
+     - 0.680 / 0.676 (0.61%)
+   * - f response (mV), predicted / simulated (error)
+     - 169.0 / 173.2 (2.5%)
+     - 166.7 / 173.7 (4.2%)
+     - 169.6 / 170.9 (0.8%)
+     - 156.2 / 160.2 (2.6%)
+     - 168.5 / 172.7 (2.5%)
+     - 169.5 / 174.0 (2.6%)
    * - 2f below f, harmonic bench (dB)
-     - 62.1
-     - 61.0
-     - 63.6
-     - 61.5
+     - 62.0
+     - 61.3
+     - 64.7
+     - 56.9
+     - 40.5
+     - 64.7
    * - rejection at tt (dB), predicted / simulated
-     - 75.50 / 77.91
-     - 69.97 / 72.75
+     - 75.54 / 77.99
+     - 70.26 / 73.05
      - 78.54 / 78.64
-     - 69.14 / 78.19
+     - 67.69 / 68.24
+     - 77.84 / 79.95
+     - 86.27 / 80.05 (miss)
    * - rejection at ss_cold (dB), predicted / simulated
-     - 85.41 / 85.06
-     - 71.60 / 75.44
-     - 75.79 / 77.71
-     - 51.29 / 54.18
+     - 83.26 / 83.26
+     - 71.48 / 75.13
+     - 75.74 / 77.71
+     - 89.42 / 96.65
+     - 68.28 / 69.44
+     - 59.79 / 75.71
+   * - proof
+     - met
+     - met
+     - met
+     - met
+     - met
+     - missed
 
-The bench reads from 0.35 dB below to 9.0 dB above the prediction, so the
-one-sided check holds on every case with 2.65 dB to spare. The most
-pessimistic figure, 9.0 dB for bright_6na_c2 at tt, comes with 3 um switches,
-where the op-amp's single pole is all that limits the dump.
+Before this version the swing was predicted at 0.603 V from the sink's Vdsat
+and missed the proof's 10% on every case (11 to 12% short). Now it is within
+1.1% on all six, and tests/test_proof.py holds it within 3% on the five cases
+that CI proves (short_dump is proven outside CI, to keep CI within its
+budget). low_rd, whose Rd takes 8% of the signal over tau1, reads its PSI
+gain 1.9% from the prediction, where a prediction without Rd would read 10%
+high.
 
-The predicted swing reaches the sink's Vdsat from the tables, while the
-sizing keeps 0.15 V from the rail as its design room, and the stepped ramp
-reads 11 to 12% more on every case. The swing is a listed miss
-(signoff/pending, sizing:proof_cases), to be predicted from a DC sweep of
-the sized op-amp's output.
+bright_6na is a listed miss (signoff/pending, sizing:proof_cases). With C2
+grown to 1.865 pF for its 1 us dead times, the per-phase model predicts
+86.27 dB at tt and the psi bench reads 80.05 dB, 6.2 dB short of the
+prediction where the proof allows 3 dB, while the model is 15.9 dB
+pessimistic at ss_cold. The rejection row's 40 dB holds at both corners by
+more than 35 dB. Runs on copies of the tt deck trace it to the op-amp
+model. Ten times tighter numerics move the figure by 0.01 dB and ideal
+switches by 0.3 dB, while a single-pole op-amp with the model's DC gain and
+unity-gain frequency reads 95.45 dB, which the model with the bench's Cp = 0
+predicts within 0.5 dB. Each cycle's common-mode change is the difference of
+the lag of vm at the end of tau3 and the dump's residual when S1 opens, and
+the two-stage op-amp settles the dump about twice as fast as the single pole
+(46 against 108 ns at tt), so its residual no longer cancels the lag. At
+ss_cold the same difference makes the model pessimistic. The model needs the
+op-amp's output as a state of its own, with Cc and C2 on it, before it can
+predict a case whose C2 is set by the dump.
 
 The slow case's psi bench also runs at ss, 1.62 V, 125 C with res and cap
 low (design review, section 3, case 2), where the leakage on vm is largest.

@@ -844,9 +844,9 @@ def harmonic_runs(tmp_path_factory):
 
 
 def test_harmonic_hand_at_one_point():
-    # gain 1: 16 x 6.5413e-15 C / 1.5 pF = 69.774 mV, and the late centre and
+    # gain 1: 16 x 7.3670e-15 C / 1.5 pF = 78.581 mV, and the late centre and
     # the slivers add 8e-5
-    assert harmonic_hand(1.0, 0.0, 0.0)["f_uv"] == pytest.approx(69779, abs=2)
+    assert harmonic_hand(1.0, 0.0, 0.0)["f_uv"] == pytest.approx(78587, abs=2)
 
 
 @pytest.mark.parametrize("name", list(HARMONIC_CASES))

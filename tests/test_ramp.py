@@ -292,13 +292,13 @@ def test_rows_are_read_after_each_pause():
 
 
 def test_step_counts_reach_just_past_the_rails():
-    # One step moves C2 at its high MiM corner by 3.2 fC / 810.49 fF =
-    # 3.9482 mV. Down: 0.93 V / 3.9482 mV = 235.55, so 236 steps. Up at
-    # 1.62, 1.8 and 1.98 V: 301.40, 346.99 and 392.58, so 302, 347 and 393.
+    # One step moves C2 at its high MiM corner by 3.2 fC / 810.37 fF =
+    # 3.9488 mV. Down: 0.93 V / 3.9488 mV = 235.51, so 236 steps. Up at
+    # 1.62, 1.8 and 1.98 V: 301.36, 346.94 and 392.52, so 302, 347 and 393.
     text = bench("ramp")
     step_v = RAMP * ON / least_c2()
-    assert least_c2() == pytest.approx(810.49e-15, rel=1e-4)
-    assert step_v == pytest.approx(3.9482e-3, rel=1e-4)
+    assert least_c2() == pytest.approx(810.37e-15, rel=1e-4)
+    assert step_v == pytest.approx(3.9488e-3, rel=1e-4)
     assert (STEPS_DOWN - 1) * step_v < 0.68 + 0.25 <= STEPS_DOWN * step_v
     assert re.search(rf"^set steps_down = {STEPS_DOWN}$", text, re.M)
 

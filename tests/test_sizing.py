@@ -463,6 +463,17 @@ def test_bias_zigzag_names_the_detector(tmp_path, tech):
         sizing.size(case, tech)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="design review, finding P5: C1 grown for the eta bench's drain "
+                          "through a 20 Mohm Rd is counted as Cdet's share of the MiM, so the "
+                          "refusal names detector.cdet_pf alone")
+def test_c1_grown_for_rd_names_the_detector_resistance(tmp_path, tech):
+    case = variant(tmp_path, "leaky", rd_gohm="0.02", bias_v="2")
+    with pytest.raises(design.SizingError) as refused:
+        sizing.size(case, tech)
+    assert "detector.rd_gohm" in str(refused.value).split(":")[0]
+
+
 def test_refused_case_writes_nothing(tmp_path, monkeypatch, tech, capsys):
     case = variant(tmp_path, "bright", background_na="120")
     monkeypatch.setattr(design, "ROOT", tmp_path)

@@ -14,19 +14,19 @@ from gmci.netlist import render_cell
 
 TT        = {"process": "tt", "vdd": 1.8, "temp": 27.0, "rescap": "nom"}
 VREF      = 0.68                # V
-C1        = 1.97314e-12         # F, the reference sizing
-C2        = 0.6132e-12
+C1        = 1.99273e-12         # F, the reference sizing
+C2        = 0.613901e-12
 CDET      = 0.2e-12
 CP        = 60e-15              # F, the sizing's estimate of node in's parasitic
-C2_PF     = 0.6132
-ETA_LOW   = 0.870071
+C2_PF     = 0.613901
+ETA_LOW   = 0.871189
 BENCH     = ROOT / "build" / "reference" / "benches" / "ramp.sp"
 MEASURED  = ROOT / "tests" / "cases" / "ramp_reference_tt.txt"
 TOLERANCE = 0.03                # relative, prediction against the bench
 
-# One bench step moves the output by eta Q / C2, with eta = 1.97314 / 2.23314
-# = 0.88357 and Q = 10 nA x 0.32 us = 3.2 fC: 0.88357 x 3.2 fC / 0.6132 pF
-STEP_V    = 4.6109e-3
+# One bench step moves the output by eta Q / C2, with eta = 1.99273 / 2.25273
+# = 0.88458 and Q = 10 nA x 0.32 us = 3.2 fC: 0.88458 x 3.2 fC / 0.613901 pF
+STEP_V    = 4.6110e-3
 
 
 def synthetic(vdd, low, high, gain=0.0, beyond=2.0, step=1e-3):
@@ -197,7 +197,7 @@ def test_broken_transfer_run_fails(monkeypatch, written):
 # =============================================================================
 
 def test_reference_swing_against_the_ramp_bench_at_tt():
-    # the committed run read 0.6742 V, and the prediction reads 0.679 V
+    # the committed run read 0.6741 V, and the prediction reads 0.679 V
     sized = load_sizing(sizing_path("reference"))
     text = render_cell("gmci_opamp", sized, "test_swing")
     transfer = operating.output_transfer(text, TT, sized["bias"]["vref_v"],

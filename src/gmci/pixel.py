@@ -256,9 +256,12 @@ def capacitors(case, tech, opamp, opamp_netlist, width, c1_sizes, eta_low, vref,
         c2, c2_low, need_low, need_high, settle = figures(c2_side, c2_units)
         # the model grows the sides by a different amount at each corner, so step
         # up to the bounds
-        while "c2" not in case.override and c2_side < MIM_SIDE and (
+        while "c2" not in case.override and c2_units <= MIM_UNITS and (
                 need_low > room_low or need_high > room_high or settle > case.tau2):
             c2_side = round(c2_side + GRID, 6)
+            if c2_side > MIM_SIDE:
+                c2_units += 1
+                c2_side = nominal.square_for(c2, c2_units)
             c2, c2_low, need_low, need_high, settle = figures(c2_side, c2_units)
         c2_area = c2_units * c2_side ** 2
 

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 from gmci import operating, swing, theory
 from gmci.opamp import (BIAS_CURRENTS, LOAD, PAIR_FINGER, choose, evaluate, netlist,
                         responses)
-from gmci.pixel import (C2_STEP, CP, EDGE, REJECTION_DESIGN, SWITCH_WIDTHS,
-                        Pixel, area_refusal, background, c1_for_eta, capacitors, least_gbw,
-                        dump_slews, eta_bench, kept, refuse, rejections, resets_c1,
+from gmci.pixel import (C2_STEP, CP, EDGE, REJECTION_DESIGN, SWITCH_WIDTHS, Pixel,
+                        area_refusal, background, c1_for_eta, capacitors, dump_slews,
+                        eta_bench, kept, least_gbw, refuse, rejections, resets_c1,
                         switch_resistance, vref_ceiling)
 from gmci.ptat import supply
 from gmci.technology import technology
@@ -19,7 +19,8 @@ SUPPLY_TT        = 5.5e-6   # A at 27 C
 SUPPLY_MAX       = 12e-6    # A at every corner
 PROVISIONAL_VREF = 0.65     # V, where the op-amp's candidates are first compared
 C2_STEPS         = 8        # growths of C2 tried at each op-amp current
-
+BOUNDS           = {"below": "the room below the reset level", "above": "the zigzag above it",
+                    "settle": "the dump's settling"}
 
 
 @dataclass
@@ -127,8 +128,9 @@ def _search(case, tech, chosen, vref, currents, c1_sizes, eta_low, cp, timing, r
                 trial.stage, trial.figure = "rejection", least
                 if least >= REJECTION_DESIGN:
                     trial.stage = "met"
-                    report(f"search: met with {trial.sizes} (C2 set by the {caps.binding} "
-                           f"bound, grown {scale:.3g} times), least rejection {least:.1f} dB, "
+                    grown = f", grown {scale:.3g} times" if scale > 1 else ""
+                    report(f"search: met with {trial.sizes} (C2 set by "
+                           f"{BOUNDS[caps.binding]}{grown}), least rejection {least:.1f} dB, "
                            f"after {len(trials)} trials")
                     return trial
             if crowded or "c2" in case.override:
