@@ -783,7 +783,8 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
        three at exp(mean + 3.5 sigma) of log R from 64 mismatch instances.
      - the 20 samples at ss_cold (make slow-mc); the weak-switch refusal at
        49.99 dB (tests/test_sizing.py).
-     - met on the schematic, 52.8 to 97.5 dB with 1.0 um switches. With the
+     - met on the schematic, 52.4 to 97.5 dB with 1.0 um switches (make
+       slow-mc at commit 4a2889e). With the
        weak rule at 40 dB the sizing chose 0.75 um, whose least sample read
        42.8 dB against 43.8 dB predicted for the weak case, and the rule was
        raised to 50 dB. A study at 2 and 4 um read 67.1 and 71.4 dB for the
@@ -845,9 +846,9 @@ given in doc/pixel.rst, section 7, and doc/sizing.rst, sections 5.4 and 6.
 =====================================
 
 The review's runs on five cases that the tool had not seen found M4 to M6.
-The work on them found the further cases P1 to P6. The figures are from
-``gmci prove`` and the sizing at commit e5c6d9c, as given in doc/sizing.rst,
-sections 5.2 and 6.
+The work on them found the further cases P1 to P6. The figures are from the
+sizing at commit e5c6d9c and ``gmci prove`` at commit 4a2889e, as given in
+doc/sizing.rst, sections 5.2 and 6.
 
 .. list-table:: Findings on the sizing of new cases
    :header-rows: 1
@@ -961,15 +962,16 @@ sections 5.2 and 6.
      - test_short_dump_grows_c2_to_settle_by_hand (tests/test_sizing.py)
      - covered
    * - P5
-     - A C1 grown for Rd is counted as Cdet's share of the MiM
+     - A C1 grown for Rd was counted as Cdet's share of the MiM
      - minor
-     - A 20 Mohm detector with 2 V of bias is refused naming
-       detector.cdet_pf, though its C1 is large because of Rd.
-     - Not made. The area refusal names the field by the part of the MiM,
-       and C1's part is counted as Cdet's.
+     - A 20 Mohm detector with 2 V of bias was refused naming
+       detector.cdet_pf, though its C1 was large because of Rd.
+     - The part of C1 beyond its capacitive size counts as Rd's share, so
+       that case is refused naming detector.bias_v and detector.rd_gohm
+       (the zigzag of Vbias / Rd takes 1468 of 3294.5 um2).
      - test_c1_grown_for_rd_names_the_detector_resistance
-       (tests/test_sizing.py), a strict expected failure
-     - listed
+       (tests/test_sizing.py)
+     - covered
    * - P6
      - A refusal printed a limit it had met
      - minor

@@ -883,9 +883,8 @@ waits for the pixel's layout to be signed off after extraction.
      - 10.28
 
 Over 20 mismatch samples at tt the rejection reads 76.7 to 80.4 dB, with no
-sample refused. Over the same 20 seeds at ss_cold it read 52.8 to 97.5 dB
-with the sizing of commit 8a1093e (C1 of 1.973 pF, ``make slow-mc``,
-doc/pvt/slow_mc.md). The side below the reset level has less room at every
+sample refused. Over the same 20 seeds at ss_cold it reads 52.4 to 97.5 dB
+(``make slow-mc`` at commit 4a2889e, doc/pvt/slow_mc.md). The side below the reset level has less room at every
 corner, with a swing of 0.670 to 0.676 V, against 0.678 to 0.679 V
 predicted (doc/sizing.rst, section 5.6).
 
@@ -981,7 +980,7 @@ Three figures need care.
   switches leave node in 21 uV above vref and the common mode -0.6 mV, for
   81.7 dB. With 0.5 um the 20 samples at ss_cold read 30.3 to 74.5 dB, and
   sample 15, whose S1 nearly stopped conducting, was refused. The same sample
-  reads 52.8 dB with 1.0 um, the least of the 20.
+  reads 52.4 dB with 1.0 um, the least of the 20.
 - The 2f figure, 62.0 to 64.4 dB, now runs at chgtol 1e-17 and trtol 1 like
   the psi bench. With the default chgtol and 0.75 um switches it read 49.0 dB
   at ff_hot where ten times tighter settings read 63.4 dB, and 63.5 dB with

@@ -560,7 +560,8 @@ gmci.sizing_file, each used only by the ones after it.
    grid until all three hold at every MiM corner.
 8. Where no trial is taken, the refusal follows the furthest check that
    failed. When every trial overfills the MiM, it names the case fields that
-   take the largest part of it: detector.cdet_pf for C1, timing.f_khz and
+   take the largest part of it: detector.cdet_pf for C1 at its capacitive
+   size, detector.rd_gohm for the part of C1 grown for Rd, timing.f_khz and
    timing.m for the leakage over the sweep, timing.m for the pumped offsets
    and injection, background.current_na and timing.tau1_us for the zigzag
    (detector.bias_v and detector.rd_gohm where Vbias / Rd is the larger
@@ -793,7 +794,7 @@ log R. At ss_cold and 0.68 V the weak 1 um switch is 47.6 kohm against
 50 dB as the typical one. A first version held it to the row's 40 dB, which
 gave 0.75 um switches for the reference, and its least sample at ss_cold
 read 42.8 dB, with S1 of sample 15 far weaker than the rest. With 1 um the
-least sample reads 52.8 dB (``make slow-mc`` at commit 8a1093e).
+least sample reads 52.4 dB (``make slow-mc`` at commit 4a2889e).
 
 The rejection is predicted by gmci.cycles, a linear network of the pixel
 solved phase by phase with the matrix exponential: node in with Cdet, Cp and
@@ -913,9 +914,9 @@ finding 24). Nothing under design/ or build/ is touched. The f and 2f
 responses of a 16-cycle sweep are also predicted from the transmission window
 (GMCI thesis, equations 2.29 and 2.36) and printed.
 
-The table below is from ``gmci prove`` on each case, with the sizing code of
-commit e5c6d9c (the runs were made on its working tree just before it was
-committed, with the same sizing code). Every figure's error is given, and the
+The table below is from ``gmci prove CASE`` on each case at commit 4a2889e
+(runs of the working tree of commit e5c6d9c read the same figures). Every
+figure's error is given, and the
 eta and the PSI gain are predicted with Cp = 60 fF, which the schematic does
 not have, so they read 1.2 to 4.2% high in the benches.
 
@@ -1020,5 +1021,7 @@ predict a case whose C2 is set by the dump.
 
 The slow case's psi bench also runs at ss, 1.62 V, 125 C with res and cap
 low (design review, section 3, case 2), where the leakage on vm is largest.
-Its PSI gain reads 0.515 uV/e against 0.509 predicted for that corner's MiM,
-and the output stays between 0.681 and 0.814 V.
+Its PSI gain reads 0.504 uV/e against 0.498 predicted by the per-phase
+network at that corner, its rejection 79.6 dB against 79.5 dB, and the output
+stays between 0.681 and 0.826 V (gmci.proof.psi_at on the sizing of commit
+4a2889e).

@@ -163,6 +163,31 @@ def test_prove_exits_on_the_verdict(monkeypatch, capsys, result, status):
     assert printed.strip().endswith("met" if status == 0 else "MISSED")
 
 
+def test_prove_reports_each_bench_with_its_corner(monkeypatch, tech):
+    # stand-in runs, so only the steps and their order are held here
+    case = cases.load_case("slow_dim")
+    steps = []
+    sized = proof.size(case, tech, steps.append)
+
+    def size(case, tech, report):
+        for line in steps:
+            report(line)
+        return sized
+
+    figures = [("eta", 0.9), ("gain_uv_per_e", 0.46), ("rejection_db", 80.0),
+               ("f_uv", 170e3), ("rejection_2f_db", 60.0)]
+    monkeypatch.setattr(proof, "size", size)
+    monkeypatch.setattr(proof.spice, "run", lambda deck, keep=None: figures)
+    monkeypatch.setattr(proof, "fitted_ramp", lambda folder: [("swing_v", 0.674)])
+    lines = []
+    proof.prove(case, tech, report=lines.append)
+    steps = [line.split(":")[0] for line in lines]
+    assert steps[:4] == ["op-amp", "search", "swing", "benches"]
+    benches = sorted(line.split(" run in ")[0] for line in lines if line.startswith("bench: "))
+    assert benches == ["bench: eta at tt", "bench: harmonic at tt", "bench: psi at ss_cold",
+                       "bench: psi at tt", "bench: ramp at tt"]
+
+
 # =============================================================================
 # The committed cases at tt and ss_cold, and the slow case's PSI bench at 125 C
 # =============================================================================

@@ -463,11 +463,9 @@ def test_bias_zigzag_names_the_detector(tmp_path, tech):
         sizing.size(case, tech)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="design review, finding P5: C1 grown for the eta bench's drain "
-                          "through a 20 Mohm Rd is counted as Cdet's share of the MiM, so the "
-                          "refusal names detector.cdet_pf alone")
 def test_c1_grown_for_rd_names_the_detector_resistance(tmp_path, tech):
+    # design review, finding P5: C1 grown for the eta bench's drain through a
+    # 20 Mohm Rd counts as Rd's share of the MiM, not Cdet's
     case = variant(tmp_path, "leaky", rd_gohm="0.02", bias_v="2")
     with pytest.raises(design.SizingError) as refused:
         sizing.size(case, tech)
@@ -512,6 +510,15 @@ def test_size_writes_under_build_and_leaves_design_alone(project, tech):
     assert digest(project / "design") == before
     assert design.sizing_path("fast_bright") == target
     assert design.sizing_path("reference") == project / "design" / "reference" / "sizing.toml"
+
+
+def test_size_prints_one_line_per_step(project, capsys):
+    assert gmci(["size", "slow_dim"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    steps = [line.split(":")[0] for line in lines[:5]]
+    assert steps == ["tables", "op-amp", "search", "swing", "written"]
+    assert lines[4] == "written: build/slow_dim/sizing.toml"
+    assert any(line.startswith("rejection_db_weak_switch ") for line in lines)
 
 
 def test_copy_of_the_reference_is_refused(project, tech, capsys):

@@ -71,6 +71,10 @@ def units(mim, capacitance):
 # Detector
 # =============================================================================
 
+def case_cp(case):
+    return case.override["cp"][0] if "cp" in case.override else CP
+
+
 def background(case):
     """DC current into node in: the background and Vbias / Rd."""
     return case.background + case.bias / case.rd
@@ -93,6 +97,11 @@ def eta_bench(eta, case, ctot):
     return eta * kept(end - start, case.rd, ctot) * math.exp(-hold / (case.rd * ctot))
 
 
+def capacitive_c1_area(case, tech, cp):
+    """MiM that C1 takes for ETA_DESIGN at the low MiM corner without Rd."""
+    return ETA_DESIGN / (1 - ETA_DESIGN) * (case.cdet + cp) / tech.mim["low"].area
+
+
 def c1_for_eta(case, tech, cp, override):
     """C1 for ETA_DESIGN at the low MiM corner as the eta bench reads it, with the
     packet drained through Rd, its units, and the capacitive eta there."""
@@ -113,8 +122,11 @@ def c1_for_eta(case, tech, cp, override):
         return eta_bench(theory.injection_efficiency(c1_low, case.cdet, cp), case,
                          c1_low + case.cdet + cp)
 
-    while "c1" not in override and bench(c1_side) < ETA_DESIGN and c1_side <= MIM_SIDE:
+    while "c1" not in override and bench(c1_side) < ETA_DESIGN and c1_units <= MIM_UNITS:
         c1_side = round(c1_side + GRID, 6)
+        if c1_side > MIM_SIDE:
+            c1_units += 1
+            c1_side = low.square_for(low.capacitance(MIM_SIDE, MIM_SIDE, c1_units - 1), c1_units)
     c1 = nominal.capacitance(c1_side, c1_side, c1_units)
     c1_low = low.capacitance(c1_side, c1_side, c1_units)
     eta_low = theory.injection_efficiency(c1_low, case.cdet, cp)
@@ -125,11 +137,12 @@ def c1_for_eta(case, tech, cp, override):
         refuse("detector.rd_gohm", f"eta at the low MiM corner falls to {bench(c1_side):.3f} "
                                    f"through Rd = {case.rd / 1e9:.3g} Gohm in the eta bench's "
                                    f"window with C1 = {c1 * 1e12:.3g} pF, {ETA_ROW} needed")
-    if c1_side > MIM_SIDE or c1_units * c1_side ** 2 > MIM_AREA:
-        field = "detector.cdet_pf" if bench(c1_side) >= ETA_DESIGN else "detector.rd_gohm"
-        refuse(field, f"C1 = {c1 * 1e12:.3g} pF for eta takes {c1_units * c1_side ** 2:.0f} "
+    if c1_units > MIM_UNITS or c1_units * c1_side ** 2 > MIM_AREA:
+        field = "detector.rd_gohm" if capacitive_c1_area(case, tech, cp) <= MIM_AREA \
+            else "detector.cdet_pf"
+        refuse(field, f"C1 = {c1 * 1e12:.3g} pF for eta takes {c1_units * c1_side ** 2:.1f} "
                       f"um2 of MiM in {c1_units} units of {c1_side:.2f} um, {MIM_AREA:.0f} um2 "
-                      f"and {MIM_SIDE:.0f} um sides are there")
+                      f"are there")
     return c1, c1_side, c1_units, eta_low
 
 
@@ -268,7 +281,9 @@ def capacitors(case, tech, opamp, opamp_netlist, width, c1_sizes, eta_low, vref,
     cc_side = nominal.square_for(opamp.cc)
     c1_area = c1_units * c1_side ** 2
     area = c1_area + c2_area + cc_side ** 2
-    shares = {"detector.cdet_pf": c1_area}
+    # C1 beyond its capacitive size was grown for the eta bench's drain through Rd
+    base = min(c1_area, capacitive_c1_area(case, tech, case_cp(case)))
+    shares = {"detector.cdet_pf": base, "detector.rd_gohm": c1_area - base}
     if binding == "below":
         needed = below / kappa + c1 * pumped
         for fields, charge in charges.items():
@@ -289,6 +304,7 @@ def area_refusal(caps, case):
     """The case fields whose part of the MiM is largest, and the text of a refusal."""
     fields, share = max(caps.shares.items(), key=lambda item: item[1])
     what = {"detector.cdet_pf": "C1 for eta",
+            "detector.rd_gohm": "C1 grown for the eta bench's drain through Rd",
             "timing.f_khz, timing.m": f"the leakage on vm at 125 C "
                                       f"({caps.leak * 1e12:.3g} pA) over the "
                                       f"{case.m * case.tau:.3g} s sweep",

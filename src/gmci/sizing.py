@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from gmci import operating, swing, theory
 from gmci.opamp import (BIAS_CURRENTS, LOAD, PAIR_FINGER, choose, evaluate, netlist,
                         responses)
-from gmci.pixel import (C2_STEP, CP, EDGE, REJECTION_DESIGN, SWITCH_WIDTHS, Pixel,
-                        area_refusal, background, c1_for_eta, capacitors, dump_slews,
+from gmci.pixel import (C2_STEP, EDGE, REJECTION_DESIGN, SWITCH_WIDTHS, Pixel,
+                        area_refusal, background, c1_for_eta, capacitors, case_cp, dump_slews,
                         eta_bench, kept, least_gbw, refuse, rejections, resets_c1,
                         switch_resistance, vref_ceiling)
 from gmci.ptat import supply
@@ -58,7 +58,7 @@ def size(case, tech=None, report=None):
     tech = tech or technology(report)
     ibias = _override(case, "ibias", None)
     currents = BIAS_CURRENTS if ibias is None else (ibias,)
-    cp = _override(case, "cp", CP)
+    cp = case_cp(case)
 
     # C1 from eta, then vref: S1 and S2 must reset C1 in tau4 and the op-amp's
     # tail must stay saturated below it
@@ -225,8 +225,8 @@ def _pixel(case, tech, trial, vref, c1_sizes, eta_low, cp, report):
         "gain_db_least": min(opamp.gain_db.values()),
         "gbw_mhz_least": min(gbw for _, gbw in trial.responses.values()) / 1e6,
         "phase_margin_deg_least": min(opamp.phase_margin.values()),
-        "psi_gain_uv_per_e": tt.signal_gain * 1e6,
-        "psi_differential_mv": tt.differential * 1e3,
+        "psi_gain_uv_per_e": float(tt.signal_gain) * 1e6,
+        "psi_differential_mv": float(tt.differential) * 1e3,
         "room_below_v": vref - EDGE, "swing_v": spans["tt"],
         "swing_v_least": min(spans.values()),
         "well_e": caps.c2 * spans["tt"] / theory.ELEMENTARY_CHARGE,
@@ -251,7 +251,7 @@ def _pixel(case, tech, trial, vref, c1_sizes, eta_low, cp, report):
         figures[f"gain_db_{corner}"] = opamp.gain_db[corner]
         figures[f"supply_ua_{corner}"] = currents[corner] * 1e6
         figures[f"rejection_db_{corner}"] = found[corner].rejection.rejection_db
-        figures[f"psi_gain_uv_per_e_{corner}"] = found[corner].rejection.signal_gain * 1e6
+        figures[f"psi_gain_uv_per_e_{corner}"] = float(found[corner].rejection.signal_gain) * 1e6
         figures[f"opamp_gbw_mhz_{corner}"] = trial.responses[corner][1] / 1e6
         figures[f"swing_v_{corner}"] = spans[corner]
     return Pixel(vref, c1, caps.c2, c1_side, c1_units, caps.c2_side, caps.c2_units,
