@@ -629,7 +629,8 @@ sections 5 to 7.
        PTAT uses, or a MOS resistor) removes the second solution; the guard
        makes such a run fail rather than pass.
      - make pvt's eta row at ff_1v62_m40.
-     - not seen since the switches grew: ``make pvt`` at commit b0b10c8
+     - not seen since the switches grew: ``make pvt`` at commits b0b10c8
+       and 4a2889e
        reads 0.907 at ff_1v62_m40, with yz at 0.54 V. The model's second
        solution remains, and the guard fails a run that lands on it.
    * - T1

@@ -925,7 +925,7 @@ same runs, are given below.
      - 1.1
      - 824
 
-The full set of 33 corners (``make pvt`` at commit b0b10c8, doc/pvt/table.md)
+The full set of 33 corners (``make pvt`` at commit 4a2889e, doc/pvt/table.md)
 meets every row with a bench on the schematic. The least figures are given
 below, each at its corner.
 
@@ -939,28 +939,28 @@ below, each at its corner.
      - 76.6 dB
      - fs_1v98_m40
    * - rejection over 60 samples at tt
-     - 75.6 to 81.1 dB
+     - 75.7 to 81.1 dB
      - tt
    * - rejection over 20 samples, a printed row of the project's own
-     - 76.0 to 87.4 dB
+     - 76.1 to 87.7 dB
      - ss_1v62_m40_rclow
    * - background error
-     - 0.022%
-     - tt_1v98_27
+     - 0.020%
+     - fs_1v98_125
    * - eta
-     - 0.8954
+     - 0.8963
      - ss_1v62_m40_rclow
    * - capacity
-     - 2.292e6 electrons
+     - 2.295e6 electrons
      - ss_1v62_m40_rclow
    * - INL
-     - 0.0019%
+     - 0.0018%
      - ff_1v62_125_rchigh
    * - supply current
      - 5.51 uA
      - ss_1v98_125
    * - 2f below f
-     - 61.4 dB
+     - 61.1 dB
      - fs_1v98_m40
    * - start-up
      - 10.1 to 24.5 us

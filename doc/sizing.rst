@@ -6,8 +6,7 @@ gmci sizing tool
 ========
 
 The sizing tool turns a detector and background case into the sized pixel.
-The modules below are in place. The proof of the sizing in ngspice on the three
-cases follows them (signoff/pending, rows ``sizing:proof_*``).
+The modules below are in place, and each is used only by the ones after it.
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +31,30 @@ cases follows them (signoff/pending, rows ``sizing:proof_*``).
        pair
      - MiM capacitance per area and its side growth, resistance per um and
        heads, and dVbe of the pair, at each res and cap corner
-   * - gmci.sizing
-     - a case, the tables, the passives and the theory
-     - design/CASE/sizing.toml with every device, vref and the predicted
-       figures, or a refusal that names the limiting field
+   * - gmci.technology
+     - the sign-off corners, the tables and the passives
+     - the technology that the sizing sees, with the PTAT's spread
+   * - gmci.operating
+     - ngspice runs of the switches and the sized op-amp
+     - switch resistance and its mismatch spread, the op-amp's gain,
+       unity-gain frequency and DC transfer, and the leakage on vm
+   * - gmci.cycles
+     - the pixel as a linear network
+     - the rejection, the drops and the PSI gain as the psi bench measures
+       them
+   * - gmci.opamp, gmci.ptat
+     - the technology
+     - the op-amp among its candidates, the PTAT's resistor and the supply
+   * - gmci.pixel
+     - a case, the op-amp and the runs
+     - C1, C2, the switches and their checks, and the refusal's fields
+   * - gmci.swing
+     - the op-amp's DC transfer
+     - the one-sided swing as the ramp bench reads it
+   * - gmci.sizing, gmci.sizing_file
+     - all of the above
+     - the search, the predicted figures and build/NAME/sizing.toml, or a
+       refusal that names the limiting field
 
 The commands below use them. Each exits with status 2 and a message that
 names the field, file or argument at fault.
@@ -49,7 +68,7 @@ names the field, file or argument at fault.
      - builds the tables that are missing or out of date, and prints each
        file's time and the wall time
    * - ``gmci size CASE``
-     - sizes the pixel for a case and writes design/NAME/sizing.toml
+     - sizes the pixel for a case and writes build/NAME/sizing.toml
    * - ``gmci case new NAME OPTIONS``
      - writes a case file, with the command line that regenerates it in its
        first lines, after checking it

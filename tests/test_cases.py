@@ -456,3 +456,10 @@ def test_new_header_names_the_command(tmp_path, monkeypatch):
     assert (case.mode, case.chopper, case.m, case.signal_shape) == ("gi", False, 15, "sine")
     assert case.signal == pytest.approx(-5e-12, rel=1e-12)
     assert case.override == {"c2": (pytest.approx(0.6e-12, rel=1e-12), "well of the dim case")}
+
+
+def test_timing_refusal_prints_rounded_figures(tmp_path):
+    # 22.5 + 1.6 + 22.5 + 2.9 us is 49.500000000000014 in floating point
+    text = applied(REFERENCE, timing(tau2_us="1.6", tau4_us="2.9"))
+    with pytest.raises(CaseError, match=r"sum to 49\.5 us, not to the period 1/f = 50 us "):
+        load_case(written(tmp_path, text))

@@ -472,6 +472,16 @@ def test_c1_grown_for_rd_names_the_detector_resistance(tmp_path, tech):
     assert "detector.rd_gohm" in str(refused.value).split(":")[0]
 
 
+def test_starved_op_amp_refusal_prints_rounded_figures(tmp_path, tech):
+    case = variant(tmp_path, "starved", override=["ibias_ua", "0.01", "a starved op-amp"])
+    with pytest.raises(design.SizingError) as refused:
+        sizing.size(case, tech)
+    message = str(refused.value)
+    assert message.startswith("override.ibias_ua: no op-amp of the candidates meets 66 dB, "
+                              "2.5 MHz, a residual offset of 0.245 mV")
+    assert not re.search(r"\d\.\d{6,}", message)
+
+
 def test_refused_case_writes_nothing(tmp_path, monkeypatch, tech, capsys):
     case = variant(tmp_path, "bright", background_na="120")
     monkeypatch.setattr(design, "ROOT", tmp_path)

@@ -179,7 +179,7 @@ def _timing(fields, mode, chopper):
         total = tau1 + tau2 + tau3 + tau4
         if abs(total - period) > TOLERANCE * period:
             fields.fail("timing.tau1_us to tau4_us",
-                        f"sum to {total * 1e6!r} us, not to the period 1/f = {period * 1e6!r} us "
+                        f"sum to {total * 1e6:.7g} us, not to the period 1/f = {period * 1e6:.7g} us "
                         f"(relative tolerance {TOLERANCE:g})")
         names = "timing.tau1_us, timing.tau3_us"
     else:
@@ -191,8 +191,8 @@ def _timing(fields, mode, chopper):
             fields.fail("timing.dead_us",
                         "must be positive, because C1 is dumped and reset in the dead times")
         if 2 * dead >= period:
-            fields.fail("timing.dead_us", f"{dead * 1e6!r} us is not less than half the "
-                                          f"period ({period * 0.5e6!r} us)")
+            fields.fail("timing.dead_us", f"{dead * 1e6:.7g} us is not less than half the "
+                                          f"period ({period * 0.5e6:.7g} us)")
         window = period - 2 * dead
         tau1, tau2, tau3, tau4 = share * window, dead, (1 - share) * window, dead
         names = "timing.duty"

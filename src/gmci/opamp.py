@@ -221,8 +221,8 @@ def choose(tech, vref, pumping, currents=BIAS_CURRENTS, ceiling=1.0):
                                                    NMOS_LENGTHS, SINK_UNITS, currents))
              if opamp is not None and opamp.vref_needed <= ceiling + 1e-9]
     if not found:
-        raise SizingError(f"override.ibias_ua: no op-amp of the candidates meets {GAIN_DB} dB, "
-                          f"{GBW / 1e6} MHz, a residual offset of {RESIDUAL * 1e3} mV and "
+        raise SizingError(f"override.ibias_ua: no op-amp of the candidates meets {GAIN_DB:g} dB, "
+                          f"{GBW / 1e6:g} MHz, a residual offset of {RESIDUAL * 1e3:.3g} mV and "
                           f"vref {ceiling:.2f} V at every corner")
 
     def cost(opamp):
