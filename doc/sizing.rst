@@ -901,7 +901,9 @@ reads 0.679 V at tt against 0.674 V from the ramp bench (0.8%), and 0.678,
 0.676, 0.671, 0.670 and 0.676 V (``signoff run signoff/gmci_pixel.toml`` on
 the sizing of commit e5c6d9c). The prediction stays about one bench step
 (4.6 mV) high, because the bench reads each step after 0.6 us of settling and
-bends a step earlier near the rail.
+bends a step earlier near the rail. A sweep with ten times finer source steps
+(0.05 mV) moves the predicted swing by less than 5 uV at tt and at ss_hot
+(run on the sizing of commit 2507ab5).
 
 5.7 Where the sizing goes
 -------------------------
@@ -1018,8 +1020,9 @@ and missed the proof's 10% on every case (11 to 12% short). Now it is within
 1.1% on all six, and tests/test_proof.py holds it within 3% on the five cases
 that CI proves (short_dump is proven outside CI, to keep CI within its
 budget). low_rd, whose Rd takes 8% of the signal over tau1, reads its PSI
-gain 1.9% from the prediction, where a prediction without Rd would read 10%
-high.
+gain 1.9% from the prediction. ``gmci prove`` of the same case file with the
+tool of commit ed6b828, which left Rd out, predicted 0.457 uV/e against
+0.424 simulated (7.3%) and its f response 6.6% high.
 
 bright_6na is a listed miss (signoff/pending, sizing:proof_cases). With C2
 grown to 1.865 pF for its 1 us dead times, the per-phase model predicts

@@ -8,6 +8,7 @@ The times below were measured on clean clones with an empty HOME, limited to two
 
 | commit | what `make test` held | pytest | sign-off spec | `make test` |
 |---|---|---|---|---|
+| 2507ab5 | the same, with the step-line and bound tests | 596 s (826 tests, 6 expected failures) | 718 s | 1427 s |
 | 4a2889e | pytest with five proven cases (bright_6na and low_rd in place of bright_6na_c2), then the sign-off without the 20 samples at ss_cold | 752 s (815 tests, 7 expected failures) | 823 s | 1749 s |
 | 190e50f | pytest, then the sign-off with a printed 20-sample row at ss_cold | 1159 s (756 tests, 9 expected failures) | 1905 s | 3325 s |
 | 68d6925 | the same, with the sign-off running beside pytest | 1978 s | not printed apart | 3214 s |
@@ -17,7 +18,7 @@ Both runs with the 20 samples at ss_cold came within 7 minutes of the 60, and ru
 
 The sign-off's spec grew from 950 s to 1905 s at 190e50f: the 21 psi runs at ss_cold (about 1000 s on two cores) and the harmonic bench at chgtol 1e-17 and trtol 1 (about 21 s a run against 12 s). pytest grew from 597 s to 1159 s: the proof now runs the psi bench at ss_cold for every case and proves a fourth case (bright_6na_c2), and each sizing runs the switch table, the op-amp's AC response at the five corners and the vm leakage for each switch width it tries. The slowest tests, from `pytest --durations` on six free cores at 68d6925, are the proofs of fast_bright (176 s), bright_6na_c2 (141 s), reference (126 s) and slow_dim (46 s), and the psi bench with a planted offset (174 s for three runs).
 
-At 4a2889e `.ci/run` passed with `make test` at 1749 s. pytest took 752 s against 1159 s at 190e50f although it proves five cases instead of four. The cause of the drop was not traced. In a `pytest --durations` run of the working tree before e5c6d9c, beside other work on the eight cores, the slowest tests were the proofs of fast_bright (143 s), reference and bright_6na (85 s each), low_rd (74 s) and slow_dim (37 s). short_dump is proven outside CI.
+At 4a2889e `.ci/run` passed with `make test` at 1749 s, and at 2507ab5 at 1427 s. pytest took 752 and 596 s against 1159 s at 190e50f although it proves five cases instead of four. The cause of the drop, and of the spread between two runs of nearly the same tree, was not traced. In a `pytest --durations` run of the working tree before e5c6d9c, beside other work on the eight cores, the slowest tests were the proofs of fast_bright (143 s), reference and bright_6na (85 s each), low_rd (74 s) and slow_dim (37 s). short_dump is proven outside CI.
 
 The gm/ID tables are ten sweep decks of 8 to 9 s each and 22 mismatch decks of about 7 s each, on one thread per run, and are cached under build/gmid with the switch spread tables of the sizing, so only a fresh clone pays for them.
 
