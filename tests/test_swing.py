@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gmci import operating, spice, swing
+from gmci import operating, spice, swing, theory
 from gmci.design import ROOT, load_sizing, sizing_path
 from gmci.netlist import render_cell
 
@@ -129,7 +129,7 @@ def electrons_of(transfer):
     out, vm = transfer
     shunt = CDET + CP
     series = C1 * shunt / (C1 + shunt)
-    return C2 * ((1 + series / C2) * vm - (out - VREF)) / swing.CHARGE
+    return C2 * ((1 + series / C2) * vm - (out - VREF)) / theory.ELEMENTARY_CHARGE
 
 
 @pytest.mark.parametrize("kept", [1, 0])
@@ -139,7 +139,7 @@ def test_transfer_must_reach_the_last_step(kept):
     out, vm = synthetic(1.8, 0.0, 1.8)
     ramp = swing.ramp_steps(C2_PF, ETA_LOW, VREF, 1.8)
     eta = C1 / (C1 + CDET + CP)
-    last = eta * ramp.charge * ramp.steps_down / swing.CHARGE
+    last = eta * ramp.charge * ramp.steps_down / theory.ELEMENTARY_CHARGE
     first = np.flatnonzero(electrons_of((out, vm)) < last)[0] - kept
     cut = (out[first:], vm[first:])
     if not kept:

@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shlex
 import tomllib
@@ -357,7 +356,7 @@ def command_line(args):
         words += ["--override", *entry]
     # the project's root is the folder that the line is rerun in
     if args.out is not None:
-        words += ["--out", os.path.relpath(os.path.abspath(args.out), design.ROOT)]
+        words += ["--out", design.project_path(args.out)]
     return shlex.join(words)
 
 

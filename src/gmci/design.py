@@ -2,6 +2,7 @@
 # design.py  sizing files and per-case build folders
 # =============================================================================
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,6 +84,11 @@ def load_sizing(path):
             continue
         sizing[group] = _group(path, data, group)
     return sizing
+
+
+def project_path(path):
+    """A path as the project names it, relative to its root."""
+    return os.path.relpath(os.path.abspath(path), ROOT)
 
 
 def committed_sizing(name):

@@ -31,7 +31,7 @@ REJECTION_DESIGN = 50.0
 SWITCH_INJECTION = 0.06e-15 # C per cycle, net turn-off charge of S2 and S3 at 0.5 um
 SWITCH_WIDTHS  = operating.SWITCH_WIDTHS    # um, candidates of S1, S2 and S3
 RESET          = {"model": "nfet_01v8", "w": 0.42, "l": 0.5, "m": 1}    # least leakage on vm
-C2_STEP        = 1.25       # C2 grows by this factor for the dump and the zigzag
+C2_STEP        = 1.25       # C2 grows by this factor where the rejection is short
 
 # Packet of the eta bench (templates/eta.sp.j2): it flows from 12.2 to 12.7 us,
 # and the vref pin is read until 15.2 us, so Rd drains node in meanwhile
@@ -102,10 +102,11 @@ def capacitive_c1_area(case, tech, cp):
     return ETA_DESIGN / (1 - ETA_DESIGN) * (case.cdet + cp) / tech.mim["low"].area
 
 
-def c1_for_eta(case, tech, cp, override):
+def c1_for_eta(case, tech, cp):
     """C1 for ETA_DESIGN at the low MiM corner as the eta bench reads it, with the
     packet drained through Rd, its units, and the capacitive eta there."""
     low, nominal = tech.mim["low"], tech.mim["nom"]
+    override = case.override
     if "c1" in override:
         found = units(nominal, override["c1"][0])
     else:
@@ -249,24 +250,25 @@ def capacitors(case, tech, opamp, opamp_netlist, width, c1_sizes, eta_low, vref,
     binding = max(wanted, key=wanted.get)
     target = scale * wanted[binding]
 
-    def figures(side, count):
-        c2 = nominal.capacitance(side, side, count)
-        c2_low = low.capacitance(side, side, count)
+    def figures(c2, c2_low):
         return (c2, c2_low, below / c2_low + c1 / c2 * pumped,
                 above / c2_low + c1 / c2 * spread, settle_time(c1, c2, gbw))
+
+    def drawn(side, count):
+        return figures(nominal.capacitance(side, side, count), low.capacitance(side, side, count))
 
     if "c2" in case.override:
         target = case.override["c2"][0]
     found = units(nominal, target) if math.isfinite(target) else None
     if found is None:
+        # more than MIM_UNITS units: the area alone refuses it
         c2 = target if math.isfinite(target) else MIM_UNITS * MIM_SIDE ** 2 * nominal.area
-        c2_units, c2_side, c2_low = 0, 0.0, c2 * kappa
-        need_low, need_high = below / c2_low + c1 / c2 * pumped, above / c2_low + c1 / c2 * spread
-        settle = settle_time(c1, c2, gbw)
+        c2_units, c2_side = 0, 0.0
+        c2, c2_low, need_low, need_high, settle = figures(c2, c2 * kappa)
         c2_area = c2 / nominal.area
     else:
         c2_units, c2_side = found
-        c2, c2_low, need_low, need_high, settle = figures(c2_side, c2_units)
+        c2, c2_low, need_low, need_high, settle = drawn(c2_side, c2_units)
         # the model grows the sides by a different amount at each corner, so step
         # up to the bounds
         while "c2" not in case.override and c2_units <= MIM_UNITS and (
@@ -275,7 +277,7 @@ def capacitors(case, tech, opamp, opamp_netlist, width, c1_sizes, eta_low, vref,
             if c2_side > MIM_SIDE:
                 c2_units += 1
                 c2_side = nominal.square_for(c2, c2_units)
-            c2, c2_low, need_low, need_high, settle = figures(c2_side, c2_units)
+            c2, c2_low, need_low, need_high, settle = drawn(c2_side, c2_units)
         c2_area = c2_units * c2_side ** 2
 
     cc_side = nominal.square_for(opamp.cc)
@@ -338,7 +340,7 @@ def rejections(case, tech, timing, c1_sizes, caps, width, vref, responses, cp):
 
         def network(r1, r2, r3):
             return cycles.Network(
-                c1=mim.capacitance(c1_sizes[0], c1_sizes[0], c1_sizes[1]),
+                c1=mim.capacitance(c1_sizes[1], c1_sizes[1], c1_sizes[2]),
                 c2=mim.capacitance(caps.c2_side, caps.c2_side, caps.c2_units),
                 cdet=case.cdet, cp=cp, r1=r1, r2=r2, r3=r3, a0=a0, gbw=gbw,
                 r4=switch_resistance(tech, corner, SWITCH_WIDTHS[0], vref),

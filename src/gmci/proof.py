@@ -12,9 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gmci import netlist, spice, theory
-from gmci.design import ROOT, SizingError, load_sizing
-from gmci.sizing import size
-from gmci.sizing_file import project_path, render
+from gmci.design import ROOT, SizingError, load_sizing, project_path
+from gmci.sizing import quiet, size
+from gmci.sizing_file import render
 from gmci.technology import technology
 
 TOLERANCE      = 0.10       # relative, predicted against simulated
@@ -170,15 +170,11 @@ def psi_at(case, corner, tech=None):
             rejection)
 
 
-def _quiet(text):
-    pass
-
-
 def prove(case, tech=None, keep=None, report=None):
     """Sizes a case in a temporary folder, runs its eta, psi, ramp and harmonic
     benches on the schematic at tt and its psi bench at the slow corner, and
     holds the predictions to them."""
-    report = report or _quiet
+    report = report or quiet
     tech = tech or technology(report)
     opamp, pixel = size(case, tech, report)
     slow = tech.corners[SLOW_CORNER]

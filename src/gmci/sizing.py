@@ -31,6 +31,7 @@ class Trial:
     width: float
     caps: object
     scale: float
+    netlist: str
     responses: dict = None
     found: dict = None
     weak: dict = None
@@ -47,14 +48,14 @@ def _override(case, name, default):
     return default
 
 
-def _quiet(text):
+def quiet(text):
     pass
 
 
 def size(case, tech=None, report=None):
     """Sizes of every device and the predicted figures, or a SizingError naming
     the case field that limits the pixel."""
-    report = report or _quiet
+    report = report or quiet
     tech = tech or technology(report)
     ibias = _override(case, "ibias", None)
     currents = BIAS_CURRENTS if ibias is None else (ibias,)
@@ -62,7 +63,7 @@ def size(case, tech=None, report=None):
 
     # C1 from eta, then vref: S1 and S2 must reset C1 in tau4 and the op-amp's
     # tail must stay saturated below it
-    c1, c1_side, c1_units, eta_low = c1_for_eta(case, tech, cp, case.override)
+    c1, c1_side, c1_units, eta_low = c1_for_eta(case, tech, cp)
     ceiling = vref_ceiling(tech, c1, case.tau4)
     pumping = (c1 / (PROVISIONAL_VREF - EDGE), case.m)
     opamp = choose(tech, PROVISIONAL_VREF, pumping, currents, _override(case, "vref", ceiling))
@@ -116,12 +117,12 @@ def _search(case, tech, chosen, vref, currents, c1_sizes, eta_low, cp, timing, r
                                   least_gbw(measured), scale)
                 if "c2" in case.override and not caps.holds:
                     _pinned(case, caps)
-                trial = Trial("area", caps.area, opamp, width, caps, scale, measured)
+                trial = Trial("area", caps.area, opamp, width, caps, scale, text, measured)
                 trials.append(trial)
                 if not (caps.fits and caps.holds):
                     continue
                 crowded = False
-                trial.found, trial.weak = rejections(case, tech, timing, c1_sizes[1:], caps,
+                trial.found, trial.weak = rejections(case, tech, timing, c1_sizes, caps,
                                                      width, vref, measured, cp)
                 least = min(result.rejection.rejection_db
                             for result in (*trial.found.values(), *trial.weak.values()))
@@ -178,17 +179,19 @@ def _refusal(case, tech, trials, c1):
 # Predicted figures
 # =============================================================================
 
-def _swings(case, tech, opamp, vref, c1_sizes, caps, eta_low, cp):
+def _swings(case, tech, trial, vref, c1_sizes, eta_low, cp):
     """One-sided swing at each corner as the ramp bench reads it, from the sized
     op-amp's DC transfer with the corner's PTAT current and MiM."""
-    text = netlist(opamp, tech)
+    opamp, caps = trial.opamp, trial.caps
     _, side, count = c1_sizes
     spans = {}
     for corner, settings in tech.corners.items():
         mim = tech.mim[settings["rescap"]]
-        transfer = operating.output_transfer(text, settings, vref,
+        transfer = operating.output_transfer(trial.netlist, settings, vref,
                                              opamp.ibias * tech.ptat_factor(corner))
-        steps = swing.ramp_steps(caps.c2 * 1e12, eta_low, vref, settings["vdd"])
+        # the bench takes C2 and eta as the sizing file prints them
+        steps = swing.ramp_steps(float(f"{caps.c2 * 1e12:.6g}"), float(f"{eta_low:.6g}"),
+                                 vref, settings["vdd"])
         spans[corner] = swing.predicted_swing(
             transfer, vref, mim.capacitance(side, side, count),
             mim.capacitance(caps.c2_side, caps.c2_side, caps.c2_units), case.cdet, cp,
@@ -207,7 +210,7 @@ def _pixel(case, tech, trial, vref, c1_sizes, eta_low, cp, report):
                                     f"{max(currents.values()) * 1e6:.3g} uA at worst, "
                                     f"{SUPPLY_TT * 1e6:.3g} and {SUPPLY_MAX * 1e6:.3g} uA allowed")
 
-    spans = _swings(case, tech, opamp, vref, c1_sizes, caps, eta_low, cp)
+    spans = _swings(case, tech, trial, vref, c1_sizes, eta_low, cp)
     report("swing: " + ", ".join(f"{corner} {value:.3f} V" for corner, value in spans.items()))
 
     least = min(found, key=lambda corner: found[corner].rejection.rejection_db)
@@ -223,7 +226,7 @@ def _pixel(case, tech, trial, vref, c1_sizes, eta_low, cp, report):
         "c1_pf": c1 * 1e12, "c2_pf": caps.c2 * 1e12, "c2_growth": trial.scale,
         "cc_pf": nominal.capacitance(caps.cc_side, caps.cc_side) * 1e12,
         "gain_db_least": min(opamp.gain_db.values()),
-        "gbw_mhz_least": min(gbw for _, gbw in trial.responses.values()) / 1e6,
+        "gbw_mhz_least": least_gbw(trial.responses) / 1e6,
         "phase_margin_deg_least": min(opamp.phase_margin.values()),
         "psi_gain_uv_per_e": float(tt.signal_gain) * 1e6,
         "psi_differential_mv": float(tt.differential) * 1e3,

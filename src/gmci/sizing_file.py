@@ -2,11 +2,8 @@
 # sizing_file.py  writes a case's sizing under build/NAME
 # =============================================================================
 
-import os
-import tomllib
-
-from gmci import design
-from gmci.design import SizingError, built_sizing, committed_sizing
+from gmci.design import (SizingError, built_sizing, committed_sizing, load_sizing,
+                         project_path)
 from gmci.opamp import opamp_devices
 from gmci.pixel import pixel_devices
 from gmci.ptat import ptat_devices
@@ -14,11 +11,6 @@ from gmci.sizing import size
 from gmci.technology import TNOM, technology
 
 RULE = "# " + "=" * 77
-
-
-def project_path(path):
-    """A path as the project names it, relative to its root."""
-    return os.path.relpath(os.path.abspath(path), design.ROOT)
 
 
 def _value(value):
@@ -79,25 +71,15 @@ def render(case, source, opamp, pixel, tech, command):
     return "\n".join(lines) + "\n"
 
 
-def written_from(path):
-    """The case file that a sizing file names as its source."""
-    try:
-        source = tomllib.loads(path.read_text())["case"]["source"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SizingError(f"{project_path(path)}: cannot tell which case file it was "
-                          f"written from ({error})") from None
-    if not isinstance(source, str) or not source:
-        raise SizingError(f"{project_path(path)}: case.source is not a path")
-    return source
-
-
 def guard(case, source):
     """Refuses a case whose name already stands for a sizing of another case file."""
     for path in (committed_sizing(case.name), built_sizing(case.name)):
-        if path.is_file() and written_from(path) != source:
+        if not path.is_file():
+            continue
+        written = load_sizing(path)["case"].get("source")
+        if written != source:
             raise SizingError(f"case.name: {project_path(path)} was written from "
-                              f"{written_from(path)}, not from {source}; give the case "
-                              f"another name")
+                              f"{written}, not from {source}; give the case another name")
 
 
 def write(case, tech=None, report=None):

@@ -10,9 +10,9 @@ from typing import NamedTuple
 
 import numpy as np
 
+from gmci import theory
 from gmci.design import ROOT, SizingError
 
-CHARGE     = 1.602176634e-19   # C
 RAMP_FIT   = ROOT / "benches" / "ramp_fit.py"
 LEAST_ROWS = 10                # transfer points on each side of the reset level
 
@@ -111,20 +111,11 @@ def _reset_level(out, vm, vref):
             vm[index] + share * (vm[index + 1] - vm[index]))
 
 
-def _side(electrons, out, grid, side):
-    ramp_fit = _ramp_fit()
+def _resampled(electrons, out, grid, side):
     if electrons[-1] < grid[-1]:
         raise SwingError(f"{side} side: the transfer ends at {electrons[-1]:.4g} electrons, "
                          f"short of the ramp bench's last step at {grid[-1]:.4g}")
-    volts = np.interp(grid, electrons, out)
-    try:
-        held, span = ramp_fit.capacity(grid.tolist(), volts.tolist())
-    except ramp_fit.RampError as error:
-        raise SwingError(f"{side} side: {error}") from None
-    moved = volts[grid.tolist().index(held)] - volts[0]
-    if (moved < 0) != (side == "down"):
-        raise SwingError(f"{side} side: the output moves the other way")
-    return span
+    return grid.tolist(), np.interp(grid, electrons, out).tolist()
 
 
 def predicted_swing(transfer, vref, c1, c2, cdet, cp, ramp):
@@ -139,15 +130,16 @@ def predicted_swing(transfer, vref, c1, c2, cdet, cp, ramp):
     # electrons on C2 that put each point of the transfer there in CTIA
     shunt = cdet + cp
     series = c1 * shunt / (c1 + shunt)
-    eta = c1 / (c1 + shunt)
     out_reset, vm_reset = _reset_level(out, vm, vref)
-    electrons = c2 * ((1 + series / c2) * (vm - vm_reset) - (out - out_reset)) / CHARGE
+    electrons = (c2 * ((1 + series / c2) * (vm - vm_reset) - (out - out_reset))
+                 / theory.ELEMENTARY_CHARGE)
     if not np.all(np.diff(electrons) < 0):
         raise SwingError("transfer: the charge does not fall steadily from the low rail up")
 
-    # the bench's uniform steps from the reset level, down then up
-    step = eta * ramp.charge / CHARGE
-    spans = []
+    # the bench's uniform steps from the reset level, down then up, through the
+    # bench's own fit
+    step = theory.injection_efficiency(c1, cdet, cp) * ramp.charge / theory.ELEMENTARY_CHARGE
+    ramps = {}
     for side, steps, sign in (("down", ramp.steps_down, 1), ("up", ramp.steps_up, -1)):
         branch = sign * electrons >= 0
         if np.count_nonzero(branch) < LEAST_ROWS:
@@ -155,6 +147,10 @@ def predicted_swing(transfer, vref, c1, c2, cdet, cp, ramp):
         along = np.concatenate(([0.0], sign * electrons[branch]))
         levels = np.concatenate(([out_reset], out[branch]))
         order = np.argsort(along)
-        grid = step * np.arange(steps + 1)
-        spans.append(_side(along[order], levels[order], grid, side))
-    return Swing(spans[0], spans[1], min(spans))
+        ramps[side] = _resampled(along[order], levels[order], step * np.arange(steps + 1), side)
+    ramp_fit = _ramp_fit()
+    try:
+        found = ramp_fit.figures(ramps)
+    except ramp_fit.RampError as error:
+        raise SwingError(f"ramp fit: {error}") from None
+    return Swing(found["span_down_v"], found["span_up_v"], found["swing_v"])
